@@ -1,17 +1,43 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/lna_core.gds
+EXTRACTED := build/extracted/lna_core.merged.spice
 CELLS := ota_fc ota_ab comp bias fbnet testsw vmid wake
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := ac noise loop startup thd power teststep echo powerup ramp
+BENCHES := ac noise loop startup margin thd power teststep echo powerup ramp mode psrr
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist characterise test tcltest signoff clean
+.PHONY: all netlist layout extract characterise test tcltest signoff clean
 .DELETE_ON_ERROR:
 
-all: netlist characterise
+all: netlist layout extract characterise
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUT)
+
+# magic runs the fix-up beside the script; the log must show it ran
+$(LAYOUT): layout/lna_core.tcl layout/gds_fixup.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@grep -q 'rppd cells fixed' build/layout/magic.log || { echo "layout: no GDS fix-up in build/layout/magic.log"; exit 1; }
+
+# parallel fingers merged back, so that benches run near the schematic's speed
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) $(NETLISTS) spice/lna_core.spice scripts/merge_fingers.tcl layout/extract.toml
+	signoff extract layout/extract.toml lna_core
+	@mkdir -p build/magic_extract
+	cp build/extracted/lna_core.spice build/magic_extract/lna_core.spice
+	tclsh scripts/merge_fingers.tcl build/magic_extract/lna_core.spice $@
+
+# generated from the layout by layout/render.py
+doc/lna_core.png: $(LAYOUT) layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch
@@ -20,7 +46,7 @@ build/netlist/%.spice: xschem/%.sch
 		-o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
-characterise: netlist
+characterise: netlist layout extract
 	@rm -f build/characterise.log
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/cowrie_echo.toml $$bench --corner tt | tee -a build/characterise.log || exit 1; \
@@ -30,7 +56,7 @@ characterise: netlist
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout extract
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: tcltest signoff

@@ -12,9 +12,9 @@ xcore vdd vdd 0 inp inn core_out iref rdy lna_core
 vinj out core_out dc 0 ac 1
 iinj 0 out dc 0 ac 0
 xfb inp inn out vmid 0 fbnet
-xtest vdd 0 test_in test_en inn testsw
+xtest vdd 0 test_in test_en inn wake vmid testsw
 xmid vdd 0 vmid vmid
-xwake vdd 0 rdy pwr_ok inp inn out vmid wake wake
+xwake vdd 0 rdy pwr_ok inp inn out vmid wake test_en wake
 
 .control
 save v(inp) v(out) v(core_out) v(vmid) i(vinj)

@@ -388,3 +388,49 @@ proc measure::step_ratio {times input output gain delay {before 20e-9}} {
     set step_out [expr {[at $times $output [expr {$edge + $delay}]] - [at $times $output [expr {$edge - $before}]]}]
     return [expr {100.0 * $step_out / ($gain * $step_in)}]
 }
+
+# ringing: the largest swing that repeats three times within span, turns found with hysteresis
+proc measure::ripple {times values span {hysteresis 0.005}} {
+    set count [llength $times]
+    if {$count < 3 || $count != [llength $values]} {
+        error "waveform needs at least three points and equal lengths"
+    }
+    set turns {}
+    set direction 0
+    set high [list [lindex $times 0] [lindex $values 0]]
+    set low $high
+    foreach time $times value $values {
+        if {$direction >= 0 && $value > [lindex $high 1]} {
+            set high [list $time $value]
+        }
+        if {$direction <= 0 && $value < [lindex $low 1]} {
+            set low [list $time $value]
+        }
+        if {$direction >= 0 && $value < [lindex $high 1] - $hysteresis} {
+            if {$direction > 0 || [lindex $high 0] > [lindex $low 0]} {
+                lappend turns $high
+            }
+            set direction -1
+            set low [list $time $value]
+        } elseif {$direction <= 0 && $value > [lindex $low 1] + $hysteresis} {
+            if {$direction < 0 || [lindex $low 0] > [lindex $high 0]} {
+                lappend turns $low
+            }
+            set direction 1
+            set high [list $time $value]
+        }
+    }
+    set worst 0.0
+    for {set i 0} {$i + 3 < [llength $turns]} {incr i} {
+        lassign [lindex $turns $i] t0 v0
+        lassign [lindex $turns [expr {$i + 3}]] t3 v3
+        if {$t3 - $t0 > $span} {
+            continue
+        }
+        set v1 [lindex $turns [expr {$i + 1}] 1]
+        set v2 [lindex $turns [expr {$i + 2}] 1]
+        set swing [expr {min(abs($v1 - $v0), abs($v2 - $v1), abs($v3 - $v2))}]
+        set worst [expr {max($worst, $swing)}]
+    }
+    return $worst
+}

@@ -18,38 +18,12 @@ proc loop_figures {} {
     puts [format "pm_deg = %.2f" $margin]
 }
 
-proc thd_figures {} {
-    set rows [measure::read_table [data thd.dat] 2]
+proc thd_figures {{file thd.dat}} {
+    set rows [measure::read_table [data $file] 2]
     set result [measure::distortion [measure::column $rows 0] [measure::column $rows 1] 5e6]
     foreach name {thd hd2 hd3} {
         puts [format "%s_dbc = %.2f" $name [dict get $result $name]]
     }
-}
-
-# every current against its operating point at full supply
-proc startup_figures {log} {
-    if {![regexp -line {^\s*ramp_end\s+(\S+)} $log -> ramp_end]} {
-        error "ramp end not printed"
-    }
-    set ramp_end [measure::number $ramp_end "ramp end"]
-    set finals {}
-    foreach {- name value} [regexp -all -line -inline {^\s*final\s+(\S+)\s+(\S+)} $log] {
-        dict set finals $name [measure::number $value "final $name"]
-    }
-    set rows [measure::read_table [data startup.dat] [expr {2 * [dict size $finals]}]]
-    set times [measure::column $rows 0]
-    set waveforms {}
-    set index 1
-    dict for {name final} $finals {
-        dict set waveforms $name [list $times [measure::column $rows $index] $final]
-        incr index 2
-    }
-    if {[dict size $waveforms] < 2} {
-        error "startup needs the supply currents and the core's branch currents"
-    }
-    lassign [measure::worst_settle $waveforms 0.01 $ramp_end] name time
-    puts "slowest $name"
-    puts [format "settle_us = %.3f" [expr {$time * 1e6}]]
 }
 
 proc teststep_figures {} {
@@ -67,10 +41,10 @@ if {[catch {
     set log [measure::read_file [data run.log]]
     measure::opcheck $log
     switch -- $bench {
-        ac - noise - power - echo - powerup - ramp {}
+        ac - noise - power - echo - powerup - ramp - mode - psrr {}
         loop { loop_figures }
         thd { thd_figures }
-        startup { startup_figures $log }
+        openloop { thd_figures openloop.dat }
         teststep { teststep_figures }
         default { error "unknown bench '$bench'" }
     }

@@ -2,10 +2,10 @@
 .subckt lna_core VDD VDDB VSS INP INN OUT IREF RDY
 
 * bias generator on its own supply
-xbias VDDB VSS IREF VBP1 VBP2 VBN2 RDY bias
+xbias VDDB VSS IREF VBP1 VBP2 VBN2 RDY HOLD bias
 
 * sinks take their gate from the IREF diode
-xfc VDD VSS INP INN VBP1 VBP2 IREF VBN2 GP GN ota_fc
+xfc VDD VSS INP INN VBP1 VBP2 IREF VBN2 GP GN HOLD ota_fc
 
 xab VDD VSS GP GN VBP1 IREF OUT ota_ab
 

@@ -332,4 +332,50 @@ test step-late-edge {an edge too late to read fails} -body {
     measure::step_ratio $times $input $output -1.0 150e-9
 } -returnCodes error -match glob -result {time * is outside the record}
 
+# ringing during the ramp
+
+proc ring_record {amplitude frequency cycles {slope 0.0}} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    set step [expr {1.0 / ($frequency * 40)}]
+    for {set k 0} {$k <= 40 * $cycles} {incr k} {
+        set t [expr {$k * $step}]
+        lappend times $t
+        lappend values [expr {1.0 + $slope * $t + $amplitude * sin(2 * $pi * $frequency * $t)}]
+    }
+    return [list $times $values]
+}
+
+test ripple-sine {a 13 MHz ring of 0.15 V peak reads its 0.3 V swing} -body {
+    lassign [ring_record 0.15 13e6 6 1e5] times values
+    near [measure::ripple $times $values 0.5e-6] 0.3 0.01
+} -result 1
+
+test ripple-half-amplitude {halving the ring halves the figure} -body {
+    lassign [ring_record 0.075 13e6 6 1e5] times values
+    near [measure::ripple $times $values 0.5e-6] 0.15 0.01
+} -result 1
+
+test ripple-single-dip {one dip and recovery is settling, not ringing} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 1e-9}]
+        lappend times $t
+        lappend values [expr {$t < 100e-9 ? 2.0 : ($t < 150e-9 ? 2.0 - ($t - 100e-9) * 4e7 : min(1.5, ($t - 150e-9) * 1e7))}]
+    }
+    expr {[measure::ripple $times $values 0.5e-6] < 0.01}
+} -result 1
+
+test ripple-slow-ring {a ring slower than the span is not counted} -body {
+    lassign [ring_record 0.15 1e6 4] times values
+    measure::ripple $times $values 0.5e-6
+} -result 0.0
+
+test ripple-short {a record of two points fails} -body {
+    measure::ripple {0 1e-9} {1 1} 0.5e-6
+} -returnCodes error -match glob -result {waveform needs*}
+
+
 cleanupTests

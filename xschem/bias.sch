@@ -11,6 +11,7 @@ C {devices/opin.sym} -200 120 0 0 {name=p4 lab=VBP1}
 C {devices/opin.sym} -200 160 0 0 {name=p5 lab=VBP2}
 C {devices/opin.sym} -200 200 0 0 {name=p6 lab=VBN2}
 C {devices/opin.sym} -200 240 0 0 {name=p7 lab=RDY}
+C {devices/opin.sym} -200 280 0 0 {name=p8 lab=HOLD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=Mref l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=IREF}
@@ -71,10 +72,10 @@ C {sg13g2_pr/rppd.sym} 1980 300 0 0 {name=Rcasn w=1u l=66u model=rppd body=VSS s
 C {devices/lab_pin.sym} 1980 270 0 0 {name=l37 lab=SV}
 C {devices/lab_pin.sym} 1980 330 0 0 {name=l38 lab=VSS}
 T {folding nodes near 0.68 V} 2020 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=Rcasp w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=Rcasp w=1u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 270 0 0 {name=l39 lab=VDDB}
 C {devices/lab_pin.sym} 2400 330 0 0 {name=l40 lab=PV}
-T {top mirror drains near 0.4 V} 2440 340 0 0 0.2 0.2 {}
+T {top mirror drains 0.5 V below VDD} 2440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=Mcasp_diode l=0.5u w=12.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l41 lab=PV}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l42 lab=VBP2}
@@ -114,7 +115,7 @@ C {devices/lab_pin.sym} 320 870 0 0 {name=l63 lab=DM}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l64 lab=IREF}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l65 lab=SD}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l66 lab=VSS}
-T {10 uA once the loop conducts} 340 940 0 0 0.2 0.2 {}
+T {pulls START low once the loop conducts} 340 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 900 0 0 {name=Rsense w=1u l=114u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 870 0 0 {name=l67 lab=SD}
 C {devices/lab_pin.sym} 720 930 0 0 {name=l68 lab=VSS}
@@ -132,21 +133,45 @@ C {devices/lab_pin.sym} 1580 930 0 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l76 lab=VSS}
 T {inverter for 50 fF} 1600 940 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=Cw_vbp1 model=cparasitic C=100f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=lw1a lab=VBP1}
 C {devices/lab_pin.sym} 0 1130 0 0 {name=lw1b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 120 1100 0 0 {name=Cw_vbp2 model=cparasitic C=100f spiceprefix=X}
 C {devices/lab_pin.sym} 120 1070 0 0 {name=lw2a lab=VBP2}
 C {devices/lab_pin.sym} 120 1130 0 0 {name=lw2b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 1100 0 0 {name=Cw_vbn2 model=cparasitic C=100f spiceprefix=X}
 C {devices/lab_pin.sym} 240 1070 0 0 {name=lw3a lab=VBN2}
 C {devices/lab_pin.sym} 240 1130 0 0 {name=lw3b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 1100 0 0 {name=Cw_iref model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 360 1070 0 0 {name=lw4a lab=IREF}
 C {devices/lab_pin.sym} 360 1130 0 0 {name=lw4b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 1100 0 0 {name=Cw_rdy model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 480 1070 0 0 {name=lw5a lab=RDY}
 C {devices/lab_pin.sym} 480 1130 0 0 {name=lw5b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 1100 0 0 {name=Cw_start model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 600 1070 0 0 {name=lw6a lab=START}
 C {devices/lab_pin.sym} 600 1130 0 0 {name=lw6b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1300 0 0 {name=Mdet_p l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1270 0 0 {name=l200 lab=VDDB}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l201 lab=DC}
+C {devices/lab_pin.sym} 320 1330 0 0 {name=l202 lab=DC}
+C {devices/lab_pin.sym} 320 1300 0 0 {name=l203 lab=VDDB}
+T {supply detector, one VSG} 340 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2860 1300 0 0 {name=Mdet_p2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2880 1270 0 0 {name=l300 lab=DC}
+C {devices/lab_pin.sym} 2840 1300 0 0 {name=l301 lab=DA}
+C {devices/lab_pin.sym} 2880 1330 0 0 {name=l302 lab=DA}
+C {devices/lab_pin.sym} 2880 1300 0 0 {name=l303 lab=DC}
+T {second VSG, body on its source} 2900 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1300 0 0 {name=Mdet_n l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 1270 0 0 {name=l204 lab=DA}
+C {devices/lab_pin.sym} 700 1300 0 0 {name=l205 lab=DA}
+C {devices/lab_pin.sym} 740 1330 0 0 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 740 1300 0 0 {name=l207 lab=VSS}
+T {one VGS} 760 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1300 0 0 {name=Mdet_sw l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1270 0 0 {name=l212 lab=HOLD}
+C {devices/lab_pin.sym} 1540 1300 0 0 {name=l213 lab=DA}
+C {devices/lab_pin.sym} 1580 1330 0 0 {name=l214 lab=VSS}
+C {devices/lab_pin.sym} 1580 1300 0 0 {name=l215 lab=VSS}
+T {mirrors the detector current} 1600 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1980 1300 0 0 {name=Mdet_pu l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2000 1270 0 0 {name=l216 lab=VDDB}
+C {devices/lab_pin.sym} 1960 1300 0 0 {name=l217 lab=VSS}
+C {devices/lab_pin.sym} 2000 1330 0 0 {name=l218 lab=HOLD}
+C {devices/lab_pin.sym} 2000 1300 0 0 {name=l219 lab=VDDB}
+T {weak, loses to Mdet_sw} 2020 1340 0 0 0.2 0.2 {}

@@ -49,9 +49,7 @@ C {devices/lab_pin.sym} 720 570 0 0 {name=l19 lab=GN}
 C {devices/lab_pin.sym} 720 630 0 0 {name=l20 lab=ZN}
 T {matched unit} 760 640 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=Cw_zp model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 0 {name=lw1a lab=ZP}
 C {devices/lab_pin.sym} 0 930 0 0 {name=lw1b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 120 900 0 0 {name=Cw_zn model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 120 870 0 0 {name=lw2a lab=ZN}
 C {devices/lab_pin.sym} 120 930 0 0 {name=lw2b lab=VSS}

@@ -46,3 +46,7 @@ C {devices/lab_pin.sym} 900 230 0 0 {name=l18 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=Cwinp model=cparasitic C=80f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l19 lab=INP}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=Cwcouple model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 570 0 0 {name=lw_c1 lab=OUT}
+C {devices/lab_pin.sym} 1200 630 0 0 {name=lw_c2 lab=INP}
+T {OUT to INP along the macro's routes} 1240 640 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=GP}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=OUT}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=VDD}
 T {750 uA, gm 3.6 mS} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=Mout_n l=0.5u w=42u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=Mout_n l=0.5u w=42u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l5 lab=OUT}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l6 lab=GN}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l7 lab=VSS}
@@ -28,13 +28,13 @@ C {devices/lab_pin.sym} 1160 -30 0 0 {name=l9 lab=GP}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l10 lab=VBNF}
 C {devices/lab_pin.sym} 1160 30 0 0 {name=l11 lab=GN}
 C {devices/lab_pin.sym} 1160 0 0 0 {name=l12 lab=VSS}
-T {half of the 250 uA branch} 1180 40 0 0 0.2 0.2 {}
+T {half of the 240 uA branch} 1180 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=Mfloat_p l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -30 0 0 {name=l13 lab=GP}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l14 lab=VBPF}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l15 lab=GN}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l16 lab=VDD}
-T {half of the 250 uA branch} 1600 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l16 lab=GP}
+T {half of the 240 uA branch} 1600 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 0 0 0 {name=Mrepn_src l=1u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1960 0 0 0 {name=l18 lab=VBP1}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 2420 -30 0 0 {name=l21 lab=VBNF}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l22 lab=VBNF}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l23 lab=RN}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l24 lab=VSS}
-T {Mfloat_n at 0.8 of its current} 2440 40 0 0 0.2 0.2 {}
+T {Mfloat_n at 0.8 of its width} 2440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=Mrepn_out l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l25 lab=RN}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l26 lab=RN}
@@ -73,24 +73,18 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1980 300 0 0 {name=Mrepp_float l=0.5u w=16u ng=2 
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l39 lab=RP}
 C {devices/lab_pin.sym} 1960 300 0 0 {name=l40 lab=VBPF}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l41 lab=VBPF}
-C {devices/lab_pin.sym} 2000 300 0 0 {name=l42 lab=VDD}
-T {Mfloat_p at 0.8 of its current} 2020 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2000 300 0 0 {name=l42 lab=RP}
+T {Mfloat_p at 0.8 of its width} 2020 340 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=Cw_out model=cparasitic C=100f spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=lw1a lab=OUT}
 C {devices/lab_pin.sym} 0 630 0 0 {name=lw1b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 120 600 0 0 {name=Cw_vbnf model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 120 570 0 0 {name=lw2a lab=VBNF}
 C {devices/lab_pin.sym} 120 630 0 0 {name=lw2b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 600 0 0 {name=Cw_vbpf model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 240 570 0 0 {name=lw3a lab=VBPF}
 C {devices/lab_pin.sym} 240 630 0 0 {name=lw3b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 600 0 0 {name=Cw_rn model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 360 570 0 0 {name=lw4a lab=RN}
 C {devices/lab_pin.sym} 360 630 0 0 {name=lw4b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 600 0 0 {name=Cw_rp model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 480 570 0 0 {name=lw5a lab=RP}
 C {devices/lab_pin.sym} 480 630 0 0 {name=lw5b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=Cw_sp model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 600 570 0 0 {name=lw6a lab=SP}
 C {devices/lab_pin.sym} 600 630 0 0 {name=lw6b lab=VSS}

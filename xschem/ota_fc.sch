@@ -14,10 +14,11 @@ C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=VBN1}
 C {devices/ipin.sym} -200 280 0 0 {name=p8 lab=VBN2}
 C {devices/opin.sym} -200 320 0 0 {name=p9 lab=GP}
 C {devices/opin.sym} -200 360 0 0 {name=p10 lab=GN}
+C {devices/ipin.sym} -200 400 0 0 {name=p11 lab=HOLD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=Mtail l=1u w=500u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=VBP1}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=TAIL}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=TAILD}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=VDD}
 T {tail 1 mA, 25x Mdiode} 340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=Min1a l=0.5u w=480u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -73,13 +74,13 @@ C {devices/lab_pin.sym} 1580 270 0 0 {name=l37 lab=FL}
 C {devices/lab_pin.sym} 1540 300 0 0 {name=l38 lab=VBN1}
 C {devices/lab_pin.sym} 1580 330 0 0 {name=l39 lab=SL}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l40 lab=VSS}
-T {750 uA, vdsat 0.2 V} 1600 340 0 0 0.2 0.2 {}
+T {730 uA, vdsat 0.21 V} 1600 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1980 300 0 0 {name=Msink2 l=1u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l41 lab=FR}
 C {devices/lab_pin.sym} 1960 300 0 0 {name=l42 lab=VBN1}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l43 lab=SR}
 C {devices/lab_pin.sym} 2000 300 0 0 {name=l44 lab=VSS}
-T {750 uA, vdsat 0.2 V} 2020 340 0 0 0.2 0.2 {}
+T {730 uA, vdsat 0.21 V} 2020 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=Rsink1 w=10u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 270 0 0 {name=l45 lab=SL}
 C {devices/lab_pin.sym} 2400 330 0 0 {name=l46 lab=VSS}
@@ -88,13 +89,13 @@ C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=Rsink2 w=10u l=15u model=rppd body=VSS 
 C {devices/lab_pin.sym} 300 570 0 0 {name=l47 lab=SR}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l48 lab=VSS}
 T {degeneration 0.29 V cuts sink noise} 340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=Mcasn1 l=0.5u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=Mcasn1 l=0.5u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 570 0 0 {name=l49 lab=XL}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l50 lab=VBN2}
 C {devices/lab_pin.sym} 740 630 0 0 {name=l51 lab=FL}
 C {devices/lab_pin.sym} 740 600 0 0 {name=l52 lab=VSS}
 T {wide for low vdsat under GN} 760 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 600 0 0 {name=Mcasn2 l=0.5u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 600 0 0 {name=Mcasn2 l=0.5u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1160 570 0 0 {name=l53 lab=GN}
 C {devices/lab_pin.sym} 1120 600 0 0 {name=l54 lab=VBN2}
 C {devices/lab_pin.sym} 1160 630 0 0 {name=l55 lab=FR}
@@ -105,53 +106,49 @@ C {devices/lab_pin.sym} 1580 570 0 0 {name=l57 lab=TL}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l58 lab=VBP2}
 C {devices/lab_pin.sym} 1580 630 0 0 {name=l59 lab=XL}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l60 lab=VDD}
-T {250 uA cascode} 1600 640 0 0 0.2 0.2 {}
+T {240 uA cascode} 1600 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 600 0 0 {name=Mcasp2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2000 570 0 0 {name=l61 lab=TR}
 C {devices/lab_pin.sym} 1960 600 0 0 {name=l62 lab=VBP2}
 C {devices/lab_pin.sym} 2000 630 0 0 {name=l63 lab=GP}
 C {devices/lab_pin.sym} 2000 600 0 0 {name=l64 lab=VDD}
-T {250 uA cascode} 2020 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=Mtop1 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {240 uA cascode} 2020 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=Mtop1 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 570 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l66 lab=XL}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l67 lab=TL}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l68 lab=VDD}
-T {overdrive 0.4 V keeps gm low for noise} 2440 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 0 0 {name=Mtop2 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {240 uA, VSD 0.5 V against VDSAT 0.26 V} 2440 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 0 0 {name=Mtop2 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l70 lab=XL}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l71 lab=TR}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l72 lab=VDD}
-T {overdrive 0.4 V keeps gm low for noise} 340 940 0 0 0.2 0.2 {}
+T {240 uA, VSD 0.5 V against VDSAT 0.26 V} 340 940 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=Cw_tail model=cparasitic C=100f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=lw1a lab=TAIL}
 C {devices/lab_pin.sym} 0 1130 0 0 {name=lw1b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 120 1100 0 0 {name=Cw_fl model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 120 1070 0 0 {name=lw2a lab=FL}
 C {devices/lab_pin.sym} 120 1130 0 0 {name=lw2b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 1100 0 0 {name=Cw_fr model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 240 1070 0 0 {name=lw3a lab=FR}
 C {devices/lab_pin.sym} 240 1130 0 0 {name=lw3b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 1100 0 0 {name=Cw_gp model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 360 1070 0 0 {name=lw4a lab=GP}
 C {devices/lab_pin.sym} 360 1130 0 0 {name=lw4b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 1100 0 0 {name=Cw_gn model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 480 1070 0 0 {name=lw5a lab=GN}
 C {devices/lab_pin.sym} 480 1130 0 0 {name=lw5b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 1100 0 0 {name=Cw_xl model=cparasitic C=30f spiceprefix=X}
 C {devices/lab_pin.sym} 600 1070 0 0 {name=lw6a lab=XL}
 C {devices/lab_pin.sym} 600 1130 0 0 {name=lw6b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 1100 0 0 {name=Cw_tl model=cparasitic C=30f spiceprefix=X}
 C {devices/lab_pin.sym} 720 1070 0 0 {name=lw7a lab=TL}
 C {devices/lab_pin.sym} 720 1130 0 0 {name=lw7b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 840 1100 0 0 {name=Cw_tr model=cparasitic C=30f spiceprefix=X}
 C {devices/lab_pin.sym} 840 1070 0 0 {name=lw8a lab=TR}
 C {devices/lab_pin.sym} 840 1130 0 0 {name=lw8b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 1100 0 0 {name=Cw_sl model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 960 1070 0 0 {name=lw9a lab=SL}
 C {devices/lab_pin.sym} 960 1130 0 0 {name=lw9b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1080 1100 0 0 {name=Cw_sr model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1070 0 0 {name=lw10a lab=SR}
 C {devices/lab_pin.sym} 1080 1130 0 0 {name=lw10b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1300 0 0 {name=Menable l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1270 0 0 {name=l400 lab=TAILD}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l401 lab=HOLD}
+C {devices/lab_pin.sym} 320 1330 0 0 {name=l402 lab=TAIL}
+C {devices/lab_pin.sym} 320 1300 0 0 {name=l403 lab=VDD}
+T {tail off while HOLD is high, 30 mV drop when on} 340 1340 0 0 0.2 0.2 {}

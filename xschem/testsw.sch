@@ -9,6 +9,8 @@ C {devices/iopin.sym} -400 -170 0 0 {name=p_VSS lab=VSS}
 C {devices/iopin.sym} -400 -140 0 0 {name=p_TEST_IN lab=TEST_IN}
 C {devices/iopin.sym} -400 -110 0 0 {name=p_TEST_EN lab=TEST_EN}
 C {devices/iopin.sym} -400 -80 0 0 {name=p_INN lab=INN}
+C {devices/ipin.sym} -400 -50 0 0 {name=p_WAKE lab=WAKE}
+C {devices/iopin.sym} -400 -20 0 0 {name=p_VMID lab=VMID}
 T {test capacitor} -20 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Ctest[7:0] model=cap_cmim w=24.1e-6 l=24.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=TC}
@@ -76,3 +78,25 @@ C {sg13g2_pr/cap_cpara.sym} 1700 200 0 0 {name=Cwinn model=cparasitic C=30f spic
 C {devices/lab_pin.sym} 1700 170 0 0 {name=l35 lab=INN}
 C {devices/lab_pin.sym} 1700 230 0 0 {name=l36 lab=VSS}
 T {stub to fbnet} 1740 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=Mvi_p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l900 lab=VDD}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l901 lab=WAKE}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l902 lab=WAKE_B}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l903 lab=VDD}
+T {local WAKE inverter} 40 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1200 0 0 {name=Mvi_n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1170 0 0 {name=l904 lab=WAKE_B}
+C {devices/lab_pin.sym} 400 1200 0 0 {name=l905 lab=WAKE}
+C {devices/lab_pin.sym} 440 1230 0 0 {name=l906 lab=VSS}
+C {devices/lab_pin.sym} 440 1200 0 0 {name=l907 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1200 0 0 {name=Mvtc_n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1170 0 0 {name=l908 lab=VTC}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l909 lab=WAKE}
+C {devices/lab_pin.sym} 860 1230 0 0 {name=l910 lab=VMID}
+C {devices/lab_pin.sym} 860 1200 0 0 {name=l911 lab=VSS}
+T {VTC follows VMID while WAKE is high} 880 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1200 0 0 {name=Mvtc_p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1170 0 0 {name=l912 lab=VTC}
+C {devices/lab_pin.sym} 1240 1200 0 0 {name=l913 lab=WAKE_B}
+C {devices/lab_pin.sym} 1280 1230 0 0 {name=l914 lab=VMID}
+C {devices/lab_pin.sym} 1280 1200 0 0 {name=l915 lab=VDD}

@@ -13,6 +13,7 @@ C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=INN}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=OUT}
 C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=VMID}
 C {devices/opin.sym} -400 -60 0 0 {name=p9 lab=WAKE}
+C {devices/ipin.sym} -400 -30 0 0 {name=p_TEST_EN lab=TEST_EN}
 T {start gate} 0 -360 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=Mgp1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l1 lab=VDD}
@@ -120,14 +121,14 @@ T {output tie} 1500 -100 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -40 0 0 {name=Mtie_n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -70 0 0 {name=l69 lab=INN}
 C {devices/lab_pin.sym} 1520 -10 0 0 {name=l70 lab=TIE}
-C {devices/lab_pin.sym} 1480 -40 0 0 {name=l71 lab=WAKE}
+C {devices/lab_pin.sym} 1480 -40 0 0 {name=l71 lab=PRE}
 C {devices/lab_pin.sym} 1520 -40 0 0 {name=l72 lab=VSS}
 T {switch on the INN side, so the charge at TIE
 drains into OUT} 1560 -50 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 60 0 0 {name=Mtie_p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l73 lab=TIE}
 C {devices/lab_pin.sym} 1520 90 0 0 {name=l74 lab=INN}
-C {devices/lab_pin.sym} 1480 60 0 0 {name=l75 lab=WAKE_N}
+C {devices/lab_pin.sym} 1480 60 0 0 {name=l75 lab=PRE_N}
 C {devices/lab_pin.sym} 1520 60 0 0 {name=l76 lab=VDD}
 T {equal n and p, 2 fF on INN when off} 1560 50 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 180 0 0 {name=Rtie w=1e-6 l=38.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -182,3 +183,67 @@ C {devices/lab_pin.sym} 2500 450 0 0 {name=l104 lab=VSS}
 T {keep the load on TRIGGER. Without it the
 regenerative edge stopped ngspice with timestep
 too small} 2300 500 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=Mtb_p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l1020 lab=VDD}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l1021 lab=TEST_EN}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l1022 lab=TEN_B}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l1023 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1200 0 0 {name=Mtb_n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1170 0 0 {name=l1024 lab=TEN_B}
+C {devices/lab_pin.sym} 400 1200 0 0 {name=l1025 lab=TEST_EN}
+C {devices/lab_pin.sym} 440 1230 0 0 {name=l1026 lab=VSS}
+C {devices/lab_pin.sym} 440 1200 0 0 {name=l1027 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1500 0 0 {name=Mpre_p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1470 0 0 {name=l1060 lab=VDD}
+C {devices/lab_pin.sym} 1660 1500 0 0 {name=l1061 lab=PRE_N}
+C {devices/lab_pin.sym} 1700 1530 0 0 {name=l1062 lab=PRE}
+C {devices/lab_pin.sym} 1700 1500 0 0 {name=l1063 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1500 0 0 {name=Mpre_n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1470 0 0 {name=l1064 lab=PRE}
+C {devices/lab_pin.sym} 2080 1500 0 0 {name=l1065 lab=PRE_N}
+C {devices/lab_pin.sym} 2120 1530 0 0 {name=l1066 lab=VSS}
+C {devices/lab_pin.sym} 2120 1500 0 0 {name=l1067 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=Crise model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l1400 lab=TEST_EN}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l1401 lab=ER}
+T {0.5 pF against 0.8 MOhm, about 0.3 us} 40 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 420 2400 0 0 {name=Rrise w=0.5e-6 l=300e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 420 2370 0 0 {name=l1402 lab=ER}
+C {devices/lab_pin.sym} 420 2430 0 0 {name=l1403 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 840 2400 0 0 {name=Cfall model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 2370 0 0 {name=l1404 lab=TEN_B}
+C {devices/lab_pin.sym} 840 2430 0 0 {name=l1405 lab=EF}
+C {sg13g2_pr/rhigh.sym} 1260 2400 0 0 {name=Rfall w=0.5e-6 l=300e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1260 2370 0 0 {name=l1406 lab=EF}
+C {devices/lab_pin.sym} 1260 2430 0 0 {name=l1407 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2400 0 0 {name=Mnor_pa l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 2370 0 0 {name=l1408 lab=VDD}
+C {devices/lab_pin.sym} 1660 2400 0 0 {name=l1409 lab=WAKE}
+C {devices/lab_pin.sym} 1700 2430 0 0 {name=l1410 lab=NORA}
+C {devices/lab_pin.sym} 1700 2400 0 0 {name=l1411 lab=VDD}
+T {PRE while WAKE is high or after a TEST_EN edge} 1720 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2400 0 0 {name=Mnor_pb l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2370 0 0 {name=l1412 lab=NORA}
+C {devices/lab_pin.sym} 2080 2400 0 0 {name=l1413 lab=ER}
+C {devices/lab_pin.sym} 2120 2430 0 0 {name=l1414 lab=NORB}
+C {devices/lab_pin.sym} 2120 2400 0 0 {name=l1415 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=Mnor_pc l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2670 0 0 {name=l1416 lab=NORB}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l1417 lab=EF}
+C {devices/lab_pin.sym} 20 2730 0 0 {name=l1418 lab=PRE_N}
+C {devices/lab_pin.sym} 20 2700 0 0 {name=l1419 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2700 0 0 {name=Mnor_na l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 2670 0 0 {name=l1420 lab=PRE_N}
+C {devices/lab_pin.sym} 400 2700 0 0 {name=l1421 lab=WAKE}
+C {devices/lab_pin.sym} 440 2730 0 0 {name=l1422 lab=VSS}
+C {devices/lab_pin.sym} 440 2700 0 0 {name=l1423 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2700 0 0 {name=Mnor_nb l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 2670 0 0 {name=l1424 lab=PRE_N}
+C {devices/lab_pin.sym} 820 2700 0 0 {name=l1425 lab=ER}
+C {devices/lab_pin.sym} 860 2730 0 0 {name=l1426 lab=VSS}
+C {devices/lab_pin.sym} 860 2700 0 0 {name=l1427 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2700 0 0 {name=Mnor_nc l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2670 0 0 {name=l1428 lab=PRE_N}
+C {devices/lab_pin.sym} 1240 2700 0 0 {name=l1429 lab=EF}
+C {devices/lab_pin.sym} 1280 2730 0 0 {name=l1430 lab=VSS}
+C {devices/lab_pin.sym} 1280 2700 0 0 {name=l1431 lab=VSS}

@@ -1,0 +1,87 @@
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] devices.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc env_value {name {default ""}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    if {$default eq ""} {
+        error "$name is not set"
+    }
+    return $default
+}
+
+proc seconds {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp {^([-+0-9.eE]+)([fpnum]?)$} $text -> number unit]} {
+        set value [measure::number $number "time $text"]
+        return [expr {$unit eq "" ? $value : $value * [dict get $scale $unit]}]
+    }
+    error "not a time: $text"
+}
+
+# the macro around the core, with 0 V probes in the core's two supply pins
+proc deck {title sources control} {
+    global root netlist_files
+    set lines [list $title]
+    lappend lines ".include $::env(SIGNOFF_HEADER)"
+    foreach file $netlist_files {
+        lappend lines ".include $file"
+    }
+    lappend lines ".include [file join $root benches parts.spice]"
+    lappend lines {*}$sources
+    lappend lines {
+vprobe_amp vdd vdd_amp dc 0
+vprobe_bias vdd vdd_bias dc 0
+xcore vdd_amp vdd_bias 0 inp inn out iref rdy lna_core
+xfb inp inn out vmid 0 fbnet
+xtest vdd 0 test_in test_en inn wake vmid testsw
+xmid vdd 0 vmid vmid
+xwake vdd 0 rdy pwr_ok inp inn out vmid wake test_en wake
+xtransducer drive inp 0 bvd
+vtestin testin_source 0 dc 0
+rtestin testin_source test_in 50
+vtesten testen_source 0 dc 0
+rtesten testen_source test_en 1k
+cload out 0 5p
+}
+    lappend lines .control {*}$control .endc .end
+    return [join $lines \n]
+}
+
+proc simulate {name text} {
+    set deck [file join $::env(SIGNOFF_DIR) $name.sp]
+    set log [file join $::env(SIGNOFF_DIR) $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set here [pwd]
+    cd $::env(SIGNOFF_DIR)
+    set failed [catch {exec ngspice -b $deck -o $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice $name failed: $message"
+    }
+    set text [measure::read_file $log]
+    foreach pattern {{^\s*error} {timestep too small} {simulation\(s\) aborted} {could not find}} {
+        if {[regexp -nocase -line -- $pattern $text line]} {
+            error "ngspice $name: $line"
+        }
+    }
+    return $text
+}
+
+# the core as signoff gives it, the rest of the macro from the project's netlists
+proc load_core {} {
+    global root netlist_files
+    set fallbacks [list lna_core [file join $root spice lna_core.spice]]
+    foreach cell {ota_fc ota_ab comp bias fbnet testsw vmid wake} {
+        lappend fallbacks $cell [file join $root build netlist $cell.spice]
+    }
+    set netlist [env_value SIGNOFF_NETLIST]
+    lassign [devices::netlist_texts $netlist $fallbacks] texts files
+    set netlist_files [concat [list $netlist] $files]
+    return [devices::flatten [devices::read_subckts $texts] lna_core]
+}
