@@ -37,8 +37,8 @@ echo source_peak $&source_peak
 alterparam amplitude = $&source_peak
 reset
 
-* 24 periods for the servo to settle, then 8 coherent periods on a 0.25 ns grid
-tran 0.25n 6.4u 4.8u 0.25n
+* 92 periods for the servo and its slow doublet to settle, then 8 coherent periods on a 0.25 ns grid
+tran 0.25n 20u 18.4u 0.25n
 linearize v(out)
 wrdata openloop.dat v(out)
 rusage time

@@ -4,6 +4,7 @@ Design review
 The plan was checked against the specification before design by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the power-up sequence and the CPU time of the longest run).
 Cases 1 to 11 come from that check, and the plan already carried their fixes when design began.
 Cases 12 to 14 were raised later from the plan and the specification, without simulation, and each was then run on the shortest bench that shows it where the part exists.
+Cases 15 to 23 come from reading the schematic's waveforms and operating points, with held-out benches, and from the crossings of the specification's ranges.
 The last two columns name the bench or test that covers each case and what its run gave.
 
 .. list-table::
@@ -21,13 +22,13 @@ The last two columns name the bench or test that covers each case and what its r
      - blocks thd_5mhz
      - Budget each harmonic at its own frequency, with the loop crossover at 35 MHz (tt). The thd bench prints HD2 and HD3 next to THD.
      - thd bench, every corner
-     - Run. Worst THD -59.2 dBc at ss_hot (HD2 -60.0, HD3 -67.3 dBc) on the schematic. The open-loop run of lna_core at ss_hot was not run and is on the pending list.
+     - Run with the extracted core. Worst THD -57.7 dBc at ss_hot. The open-loop run of the extracted core alone (openloop bench, own rows in signoff/lna_core.toml) gives HD2 -53.9 dBc and HD3 -63.8 dBc at ss_hot against -42 and -44 dBc.
    * - 2
      - After the supply ramp INP settles through Rbias into the transducer's 62 pF (310 us) and INN through the T-network into Cin, so OUT sits at a rail and every amplifier current is off its final value for hundreds of microseconds.
      - blocks bias_settle
      - The wake cell precharges INP to VMID, ties OUT to INN through 10 kOhm and drives VMID from a 5 kOhm divider until about 1 us after the bias loop conducts.
      - startup bench, every corner; powerup bench, tt
-     - Run. Every current read is within 1 % of its final value 0.003 us after the ramp at every corner, and the echo after power-up reads 15.17 dB at tt.
+     - Run with the extracted core. Every current read is within 1 % of its operating point 0.003 us after a 10 us ramp at every corner, and the echo after power-up reads 15.09 dB at tt.
    * - 3
      - With the bias generator on the amplifier's supply pin its 0.2 mA is lost in the 2.6 mA pin current, so a bench that reads pin currents cannot see it settle.
      - blocks bias_settle
@@ -45,7 +46,7 @@ The last two columns name the bench or test that covers each case and what its r
      - costs gain margin
      - Cin stays 37 units.
      - ac bench, every corner
-     - Run. 15.08 to 15.14 dB over the corners.
+     - Run with the extracted core. 15.06 to 15.11 dB over the corners.
    * - 6
      - A halved input tail raises the noise only to about 4.3 nV/rtHz and the model refits to it, so the planted fault fails no row.
      - blocks the fault check
@@ -69,34 +70,89 @@ The last two columns name the bench or test that covers each case and what its r
      - costs phase margin
      - Output pole at least twice the crossover at ff_cold, with the nulling resistor sized there.
      - loop bench, every corner
-     - Run. 67.8 deg at ff_cold, the lowest of the four corners. With both nulling resistors shorted (the planted fault) ff_cold falls to 54.4 deg.
+     - Run with the extracted core. 67.1 deg at ff_cold, the lowest of the four corners. With both nulling resistors shorted in the schematic and the layout (the planted fault) ff_cold falls to 53.5 deg.
    * - 10
      - Noise at 85 C used strong-inversion scaling. In moderate inversion the pair's gm falls to 4.6 mS at ss_hot and the noise reaches 3.94 nV/rtHz.
      - minor
      - Input tail raised to 1.0 mA.
      - noise bench, every corner
-     - Run. 3.23 nV/rtHz at ss_hot, the worst corner.
+     - Run. 3.70 nV/rtHz at ss_hot with the extracted core, the worst corner (3.29 on the schematic).
    * - 11
      - A failed operating point becomes ngspice's transient operating point, which can leave INP near 0 V and OUT at VSS, and the loop bench then linearises an output stage in triode.
      - blocks phase_margin silently
      - Every bench prints its operating point, and its post script fails the run unless the point converged without the transient fallback and INP and OUT lie within 20 mV of VMID.
      - every bench; tcltest opcheck-nonconverged
-     - Run. Every bench at every corner passes the check, and 42 tcltest cases pass. The check rejected 3 of 12 teststep samples before the simulator options were mended (see the design notes).
+     - Run. Every bench at every corner passes the check. The check rejected 3 of 12 teststep samples before the simulator options were mended, and every teststep sample again once the first TEST_EN edge detector was added (see the design notes).
    * - 12
      - WAKE ended a fixed delay after RDY, which only shows that the bias loop conducts. With a 100 us ramp RDY rises near 2 V, WAKE falls near 61 us and VDD/2 still has 0.65 V to rise, which INP follows only through Rbias. INP and OUT end up 0.6 to 0.7 V low and a full-scale echo clips.
      - blocks the echo after slow ramps
      - The macro has a PWR_OK input from the chip's supply supervisor. The WAKE delay starts only when RDY and PWR_OK are both high.
      - ramp bench (own row precharge_ramp) with 10 us, 100 us and 1 ms ramps, every corner
-     - Run. At most 2.22 mV (ff_cold, 10 us ramp).
+     - Run with the extracted core. At most 2.47 mV (ss_hot, 10 us ramp).
    * - 13
      - The startup bench read only pin currents. The folding sinks take a fixed current and the PMOS mirror supplies the rest, so a tail 10 % low moves no pin current. The final value was also taken 10 us after the ramp, while INP settles in 310 us.
      - blocks bias_settle
      - The startup bench also reads the tail and both folding sinks, and holds every current to its operating point at full supply rather than to the end of the record.
      - startup bench
-     - Run. Every current read is within 1 % of its final value 0.003 us after the ramp at every corner, and the echo after power-up reads 15.17 dB at tt.
+     - Run. The startup bench now also reads both replica stacks and the output device, found by their nets. Every current is within 1 % of its operating point 0.003 us after a 10 us ramp at every corner.
    * - 14
      - Gain, band, noise, phase margin and bias settling must hold on the extracted core, but the benches instantiate the schematic, so a few degrees of layout phase loss at ff_cold would pass unseen.
      - blocks sign-off of the drawn core
      - Once lna_core is drawn, the ac, noise, loop and startup benches take its extracted netlist at every corner and fail without it, and lna_core gets its own configuration of kind analog.
-     - not built
-     - Not built. The drawn core and this rule are on the pending list.
+     - every bench of signoff/cowrie_echo.toml; signoff/lna_core.toml
+     - Run. lna_core is drawn and both configurations simulate its extracted netlist (Magic's capacitance, fingers merged) at every corner; the results table in the README gives each figure. signoff/lna_core.toml passes DRC, LVS and its rows.
+   * - 15
+     - In the powerup run TEST_EN rose 3 us after WAKE fell while VTC still lagged the ramp by 0.8 V, so Ctest dumped it into INN and OUT jumped from 1.65 to 2.55 V. OUT then decayed only through the T-network, an exit with TEST_IN high left -100 mV on OUT, and the echo after the test clipped at ss_hot (14.68 dB).
+     - blocks test_step in the tester's sequence, and the echo after a test
+     - VTC is tied to VMID while WAKE is high. Each TEST_EN edge closes the 10 kOhm tie between OUT and INN for about 0.3 us, from two RC edge detectors and the precharge gate in wake.
+     - mode bench, every corner, 12 mismatch samples (own rows mode_step, mode_entry, mode_exit, mode_echo, mode_headroom)
+     - Run with the extracted core. Step error -0.82 to -0.27 %, OUT within 3.4 mV of VMID before the step and 5.9 mV 2 us after the exit, echo 15.05 to 15.11 dB with its peaks at least 0.58 V from either rail.
+   * - 16
+     - OUT rang at about 13 MHz with 0.2 to 0.4 Vpp while VDD passed 1.15 to 1.8 V with WAKE high, at tt and ss_hot; a 1 ms ramp stretched it over about 200 us.
+     - costs reliability at power-up
+     - A supply detector in bias holds HOLD high below 2.3 to 2.6 V, and HOLD opens a switch in series with the input tail (see the design notes).
+     - startup bench, ripple_mv, 10 us and 1 ms ramps, every corner (own row ramp_ripple)
+     - Run with the extracted core. 0 mV at every corner and ramp, against 341 mV when the figure is taken on the oscillating run.
+   * - 17
+     - Mtop1 and Mtop2 had 93 mV of saturation margin at tt and went into triode under 1.8 Vpp at ss_hot. Mrepp_src was in triode at 3.0 V, and Iq spread from 604 to 873 uA.
+     - costs margin (gain, THD, Iq)
+     - Rcasp 50 um, Mtop 120 um, the P-side floating devices' bodies on their sources, Mcasn 160 um, Rcasn 64 um, Mout_n in the replica's 6 um fingers (see the design notes).
+     - margin bench, every corner (own rows saturation_margin and output_iq)
+     - Run with the extracted core. Least margin 103 mV (ss_hot, Msink2 under signal). Iq 33.3 to 38.0 times IREF. At the crossings with the other corner of the passives the margin is not met; see case 23.
+   * - 18
+     - Start-up was exercised only by fast ramps, whose bias follows the supply (0.003 us). Without the start-up device the tail stays off at ss_cold.
+     - costs coverage of bias_settle
+     - The startup bench runs 1 us, 10 us and 1 ms ramps and a dip to 1.0 V for 5 us with PWR_OK low.
+     - startup bench, every corner (own rows startup_ramps, supply_dip, dip_offset)
+     - Run with the extracted core. 1 us ramps settle in 0.15 to 0.27 us, the dip in 0.07 to 0.23 us, and INP and OUT are within 14.3 mV of VMID 5 us after the supply returns.
+   * - 19
+     - The startup bench probed devices by their schematic names, which an extracted netlist renumbers, and any ngspice error voids the run.
+     - blocks bias_settle on the extracted core
+     - startup and margin are command benches that find each device by its nets in the netlist that signoff gives them, add up split devices, leave out dummies and fail when one is missing.
+     - tcltest cases in tests/devices.test; startup and margin on the extracted core
+     - Run. Both benches run on the extracted core at every corner.
+   * - 20
+     - A configuration of kind analog must include a locked limits file of its own name.
+     - blocks sign-off of the drawn core
+     - signoff/lna_core.toml includes the locked signoff/lna_core.limits.toml and adds DRC, LVS, extraction and its own rows.
+     - signoff run signoff/lna_core.toml
+     - Run. SIGNOFF PASS, with the layout slip caught by lvs.
+   * - 21
+     - At wafer test INP floats on 1 pF behind Rbias, so each fF from OUT to INP adds about 0.33 % of test-step error.
+     - costs margin of test_step
+     - INP at the left edge of the core behind a VSS shield, OUT at the right edge, 564 um apart. The macro's routing carries an estimated 2 fF from OUT to INP in fbnet.
+     - coupling bench (own row out_inp_coupling); teststep bench
+     - Run. Magic extracts no capacitance between OUT and INP. The 2 fF estimate moves the test step error by about +0.7 %, to 0.13 to 0.87 %.
+   * - 22
+     - Supply rejection was shown nowhere: VDD to OUT was -22.6 dB at 5 MHz and -15.3 dB at 1 kHz, where the VMID divider passes the supply.
+     - minor
+     - A psrr bench referred to INP. Making VMID's divider four times longer raised the 1 kHz figure by only 3.5 dB, so it was left as it is.
+     - psrr bench, every corner (own rows at 1 kHz, 100 kHz, 1 MHz and 5 MHz)
+     - Run with the extracted core. At least 16.4 dB at 1 kHz and 34.8 dB from 100 kHz to 5 MHz.
+   * - 23
+     - At the crossings with fast transistors and high (wcs) passives the resistor-set cascode biases and the sinks' degeneration leave Mcasn2 and Mcasp1 without saturation margin, and at ff, 85 C, 3.6 V the loop bench's operating point needs ngspice's transient fallback.
+     - costs margin at the crossings
+     - Not mended. The GN side must hold the sink's degeneration, the sink's and the cascode's saturation voltages within the output NMOS's VGS, which at ff and 85 C does not fit with wcs resistors; a cascode bias that tracks the transistors, or less degeneration, would be needed.
+     - crossings/run.sh, recorded in doc/crossings.md
+     - Listed in signoff/pending with its figures.
+

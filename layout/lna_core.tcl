@@ -1208,7 +1208,7 @@ proc draw_bias {{changes {}}} {
         Rcasp_sink    {kind rppd w 1 l 28.5 nf 4  p SNP  n VSS b VSS}
         Rloop         {kind rppd w 1 l 28.5 nf 4  p SNA  n VSS b VSS}
         Rref          {kind rppd w 1 l 57   nf 6  p SREF n VSS b VSS}
-        Rcasn         {kind rppd w 1 l 66   nf 8  p SV   n VSS b VSS}
+        Rcasn         {kind rppd w 1 l 64   nf 8  p SV   n VSS b VSS}
         Rcasp         {kind rppd w 1 l 50   nf 6  p VDDB n PV  b VSS}
     }
     dict for {name change} $changes {

@@ -47,7 +47,7 @@ vtesten testen_source 0 dc 0
 rtesten testen_source test_en 1k
 cload out 0 5p
 }
-    lappend lines .control {*}$control .endc .end
+    lappend lines .control {*}$control "rusage time" .endc .end
     return [join $lines \n]
 }
 
@@ -76,12 +76,21 @@ proc simulate {name text} {
 # the core as signoff gives it, the rest of the macro from the project's netlists
 proc load_core {} {
     global root netlist_files
-    set fallbacks [list lna_core [file join $root spice lna_core.spice]]
-    foreach cell {ota_fc ota_ab comp bias fbnet testsw vmid wake} {
-        lappend fallbacks $cell [file join $root build netlist $cell.spice]
-    }
     set netlist [env_value SIGNOFF_NETLIST]
-    lassign [devices::netlist_texts $netlist $fallbacks] texts files
-    set netlist_files [concat [list $netlist] $files]
+    set texts [list [devices::read_text $netlist]]
+    set netlist_files [list $netlist]
+    set cells {fbnet testsw vmid wake}
+    if {"lna_core" ni [dict keys [devices::read_subckts $texts]]} {
+        lappend netlist_files [file join $root spice lna_core.spice]
+        lappend texts [devices::read_text [lindex $netlist_files end]]
+        lappend cells ota_fc ota_ab comp bias
+    }
+    set defined [dict keys [devices::read_subckts $texts]]
+    foreach cell $cells {
+        if {$cell ni $defined} {
+            lappend netlist_files [file join $root build netlist $cell.spice]
+            lappend texts [devices::read_text [lindex $netlist_files end]]
+        }
+    }
     return [devices::flatten [devices::read_subckts $texts] lna_core]
 }

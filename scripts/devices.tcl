@@ -152,21 +152,6 @@ proc devices::probe {instance device quantity} {
     return "@n.$instance.[dict get $device path].n$model\[$quantity\]"
 }
 
-# subcircuits for cell: the netlist's own, then the project's files for what it lacks
-proc devices::netlist_texts {netlist fallbacks} {
-    set texts [list [read_text $netlist]]
-    set defined [dict keys [read_subckts $texts]]
-    set files {}
-    foreach {name file} $fallbacks {
-        if {$name ni $defined} {
-            lappend texts [read_text $file]
-            lappend files $file
-            lappend defined $name
-        }
-    }
-    return [list $texts $files]
-}
-
 proc devices::read_text {path} {
     if {![file readable $path]} {
         error "cannot read $path"

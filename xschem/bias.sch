@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 1540 300 0 0 {name=l34 lab=VBN2}
 C {devices/lab_pin.sym} 1580 330 0 0 {name=l35 lab=SV}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l36 lab=VSS}
 T {Mcasn over 6.25} 1600 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1980 300 0 0 {name=Rcasn w=1u l=66u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1980 300 0 0 {name=Rcasn w=1u l=64u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1980 270 0 0 {name=l37 lab=SV}
 C {devices/lab_pin.sym} 1980 330 0 0 {name=l38 lab=VSS}
 T {folding nodes near 0.68 V} 2020 340 0 0 0.2 0.2 {}

@@ -15,28 +15,30 @@ At power-up a precharge cell holds INP at VMID and OUT at INN until the bias loo
               Rbias                   vmid: VDD/2, rhigh divider and 20 pF
   INP o---+---/\/\/---+--- VMID <-----------------------------------------+
           |           |                                                   |
-          |     +-----|------------- lna_core ------------------------+   |
-          +-----|--> ota_fc --GP,GN--> ota_ab --+----------------------|---+--o OUT
-                |    ^ INN     ^ VBP, VBN       |  comp: Cc, Rz to GP, GN  |
-                |    |        bias <-- IREF     |  RDY --> wake            |
-                +----|--------------------------|--------------------------+
+          |     +-----|------------- lna_core (drawn) -----------------+  |
+          +-----|--> ota_fc --GP,GN--> ota_ab --+---------------------|--+---o OUT
+                |    ^ INN     ^ VBP, VBN       |  comp: Cc, Rz to GP, GN |
+                |    |  HOLD   bias <-- IREF    |  RDY --> wake           |
+                +----|--------------------------|-------------------------+
                      |                          |
   fbnet:  INN --Cin-- VSS,  OUT --Cf-- INN,  OUT --Rf2-- T --Rf1-- INN,  T --Rdc-- VMID
-  testsw: TEST_IN --Ctest-- TC --gate (TEST_EN)-- INN, TC held at VTC while TEST_EN is low
-  wake:   WAKE from RDY and PWR_OK; INP to VMID, OUT to INN through 10 kOhm, fast VMID divider
+  testsw: TEST_IN --Ctest-- TC --gate (TEST_EN)-- INN, TC held at VTC while TEST_EN is low,
+          VTC tied to VMID while WAKE is high
+  wake:   WAKE from RDY and PWR_OK; while WAKE is high or for 0.3 us after a TEST_EN edge,
+          OUT is tied to INN through 10 kOhm; while WAKE is high INP and a fast divider go to VMID
 ```
 
 | Block | Form | Contents |
 |---|---|---|
-| ota_fc | xschem | PMOS input pair in repeated instances, degenerated NMOS folding sinks, NMOS and PMOS cascodes, high-compliance PMOS cascode mirror |
+| ota_fc | xschem | PMOS input pair in repeated instances, tail with its HOLD switch, degenerated NMOS folding sinks, NMOS and PMOS cascodes, high-compliance PMOS cascode mirror |
 | ota_ab | xschem | class-AB output pair, floating current source, two replica bias stacks |
 | comp | xschem | Miller capacitors (cap_cmim) with nulling resistors (rppd) from OUT to GP and GN |
-| bias | xschem | cascode bias generator from IREF with start-up device and RDY, on supply pin VDDB |
-| fbnet | xschem | Cin, Cf, T-network (Rf1, Rf2, Rdc), Rbias, estimated wire loads |
-| testsw | xschem | Ctest, transmission gate, shunt to VTC, VTC divider and decoupling, control inverter |
+| bias | xschem | cascode bias generator from IREF with start-up device, RDY, and a supply detector that drives HOLD, on supply pin VDDB |
+| fbnet | xschem | Cin, Cf, T-network (Rf1, Rf2, Rdc), Rbias, estimated wire loads and OUT-to-INP coupling |
+| testsw | xschem | Ctest, transmission gate, shunt to VTC, VTC divider and decoupling, VTC precharge switch, control inverter |
 | vmid | xschem | rhigh divider from VDD with cap_cmim decoupling |
-| wake | xschem | WAKE delay from RDY and PWR_OK, Schmitt trigger, precharge switches, fast VMID divider |
-| lna_core | SPICE | ota_fc, ota_ab, comp and bias |
+| wake | xschem | WAKE delay from RDY and PWR_OK, Schmitt trigger, TEST_EN edge detectors, precharge switches, fast VMID divider |
+| lna_core | SPICE, Magic Tcl layout | ota_fc, ota_ab, comp and bias, drawn by layout/lna_core.tcl |
 | cowrie_echo | SPICE | the macro: lna_core, fbnet, testsw, vmid and wake |
 
 ## Ports
@@ -48,72 +50,105 @@ At power-up a precharge cell holds INP at VMID and OUT at INN until the bias loo
 | TEST_IN | input | tester step input of the test capacitor; tie to VSS in the application |
 | TEST_EN | input | VDD-level CMOS, high selects test mode |
 | IREF | input | reference current pushed into the macro, 20 uA nominal, within 10 % over corners |
-| PWR_OK | input | VDD-level CMOS from the chip's supply supervisor, asserted once VDD has settled |
+| PWR_OK | input | VDD-level CMOS from the chip's supply supervisor, asserted once VDD has settled and deasserted when it dips |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
 In test mode a 100 mV step at TEST_IN gives a -100 mV step at OUT, read 150 ns after the edge, because Ctest equals Cf.
+TEST_EN may rise any time after WAKE has fallen and fall any time after that, with TEST_IN high or low; each edge ties OUT to INN for about 0.3 us, so OUT is back at VMID well within 2 us.
 WAKE falls about 1 us after RDY and PWR_OK are both high, so PWR_OK must not be asserted before the supply has settled.
+Below about 2.3 V (2.6 V at ss_cold) HOLD keeps the input tail off, so the amplifier cannot ring while the output stage is starved during a ramp or a dip.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with estimated wire loads, no layout extracted yet), from `signoff run signoff/cowrie_echo.toml` as called by `make test` on a clean clone.
+Every figure below comes from `signoff run signoff/cowrie_echo.toml` as called by `make test` on this tree: lna_core is the extracted layout (Magic's capacitance, parallel fingers merged by scripts/merge_fingers.tcl), and fbnet, testsw, vmid and wake are schematics with estimated wire loads.
 The specification's corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C), with IREF at 20, 18, 18 and 22 uA.
 
-| Figure | Specification's limit | tt | ss_hot | ss_cold | ff_cold |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at 5 MHz (dB) | 14.5 to 15.5 | 15.11 | 15.08 | 15.09 | 15.14 |
+| gain at 5 MHz (dB) | 14.5 to 15.5 | 15.09 | 15.06 | 15.07 | 15.11 |
 | lower -3 dB frequency (kHz) | at most 20 | 8.24 | 6.86 | 5.63 | 11.48 |
-| upper -3 dB frequency (MHz) | at least 15 | 48.4 | 35.8 | 41.8 | 62.6 |
-| input noise at 5 MHz (nV/rtHz) | at most 5 (stretch 4) | 2.66 | 3.23 | 2.56 | 2.39 |
-| loop phase margin (deg) | at least 55 | 68.8 | 68.9 | 69.8 | 67.8 |
-| loop crossover (MHz) | | 29.9 | 22.1 | 26.4 | 37.9 |
-| bias settling after the ramp (us) | at most 2 | 0.003 | 0.003 | 0.003 | 0.003 |
-| THD at 1.8 Vpp (dBc) | at most -40 (stretch -45) | -63.1 | -59.2 | -61.0 | -66.0 |
-| HD2 / HD3 (dBc) | | -63.3 / -75.4 | -60.0 / -67.3 | -61.7 / -69.5 | -66.1 / -83.1 |
-| supply power (mW) | at most 12, tt only | 8.37 | | | |
-| test step error, 12 mismatch samples (%) | -5 to 5 | -0.44 to -0.38 | -0.31 to -0.25 | -0.25 to -0.20 | -0.71 to -0.65 |
-| echo burst gain (dB) | 14.5 to 15.5 | 15.11 | 15.08 | 15.09 | 15.14 |
-| echo gain after power-up (dB) | 14.5 to 15.5, tt only | 15.17 | | | |
-| INP and OUT from VMID after 10 us, 100 us and 1 ms ramps (mV) | at most 20 (own row) | 0.42 to 1.63 | 0.36 to 1.98 | 0.48 to 0.70 | 1.12 to 2.22 |
+| upper -3 dB frequency (MHz) | at least 15 | 48.4 | 35.6 | 41.6 | 62.8 |
+| input noise at 5 MHz (nV/rtHz) | at most 5 (stretch 4) | 3.06 | 3.70 | 2.95 | 2.75 |
+| loop phase margin (deg) | at least 55 | 68.3 | 68.5 | 69.5 | 67.1 |
+| bias settling after a 10 us ramp (us) | at most 2 | 0.003 | 0.003 | 0.003 | 0.003 |
+| bias settling after 1 us, 10 us and 1 ms ramps (us) | at most 2 (own row) | 0.166 | 0.233 | 0.267 | 0.148 |
+| bias settling after a dip to 1.0 V (us) | at most 2 (own row) | 0.102 | 0.181 | 0.232 | 0.065 |
+| INP and OUT from VMID 5 us after the dip (mV) | at most 20 (own row) | 10.2 | 14.3 | 5.4 | 9.9 |
+| OUT ringing during 10 us and 1 ms ramps (mV) | at most 20 (own row) | 0 | 0 | 0 | 0 |
+| THD at 1.8 Vpp (dBc) | at most -40 (stretch -45) | -62.1 | -57.7 | -59.8 | -65.3 |
+| supply power (mW) | at most 12, tt only | 8.35 | | | |
+| test step error, 12 mismatch samples (%) | -5 to 5 | 0.51 to 0.58 | 0.74 to 0.81 | 0.79 to 0.87 | 0.13 to 0.20 |
+| echo burst gain (dB) | 14.5 to 15.5 | 15.09 | 15.06 | 15.07 | 15.11 |
+| echo gain after power-up (dB) | 14.5 to 15.5, tt only | 15.09 | | | |
+| INP and OUT from VMID after 10 us, 100 us and 1 ms ramps (mV) | at most 20 (own row) | 0.42 to 1.81 | 0.34 to 2.47 | 0.47 to 0.75 | 1.07 to 2.17 |
+| tester's sequence: step error, 12 samples (%) | -5 to 5 (own row) | -0.54 to -0.47 | -0.43 to -0.36 | -0.34 to -0.27 | -0.82 to -0.75 |
+| tester's sequence: OUT from VMID after entry / exit (mV) | at most 20 (own rows) | 2.9 / 4.3 | 3.4 / 5.9 | 2.6 / 3.6 | 3.3 / 5.0 |
+| tester's sequence: echo gain (dB), least headroom (V) | 14.5 to 15.5, at least 0.2 (own rows) | 15.08, 0.74 | 15.05, 0.58 | 15.06, 0.59 | 15.11, 0.89 |
+| least saturation margin, at rest and under 1.8 Vpp (mV) | at least 100 (own row) | 127 | 103 | 131 | 110 |
+| output quiescent current per unit of IREF | 31.5 to 42 (own row) | 35.8 | 33.8 | 33.3 | 38.0 |
+| PSRR referred to INP at 1 kHz (dB) | at least 12 (own row) | 18.5 | 19.6 | 21.6 | 16.4 |
+| PSRR referred to INP at 100 kHz, 1 MHz, 5 MHz (dB) | at least 30 (own rows) | 65.0, 51.6, 37.6 | 63.9, 48.8, 34.8 | 64.6, 50.4, 36.5 | 66.4, 53.7, 39.9 |
 | model gain error at 5 MHz (dB) | -0.3 to 0.3 | not built | | | |
 
-In normal mode the same TEST_IN step reaches OUT at no more than 2.1e-5 % of the test-mode step.
-The Verilog-A model, the layout of lna_core and the extracted rows are not built yet, and `signoff/pending` lists them with what remains of each.
+The tester's sequence figures give the worst of 12 mismatch samples. In normal mode the same TEST_IN step reaches OUT at no more than 1.9e-5 % of the test-mode step.
+Extraction raises the noise at ss_hot from 3.29 nV/rtHz on the schematic to 3.70 nV/rtHz.
+From `signoff run signoff/lna_core.toml` on the extracted core alone: bias settling 0.003 us at every corner, open-loop HD2 -53.9 dBc and HD3 -63.8 dBc at ss_hot (own rows, at most -42 and -44 dBc), and no extracted capacitance between OUT and INP (own row, at most 3 fF).
+The crossings of the specification's ranges are in doc/crossings.md. The Verilog-A model and the datasheet are not built yet, and `signoff/pending` lists them.
+
+## Layout
+
+![lna_core](doc/lna_core.png)
+
+lna_core is 563.7 x 131.2 um (73,977 um2), drawn by one Magic Tcl script from the kit's device generators with every wire placed by its coordinates.
+The input pair's eight quarters form a common-centroid array (ABBA over BAAB) with a dummy at each row end, on an n-well tied to the tail, and INP reaches it along a VSS-shielded track from the left edge.
+The folding sinks, the cascodes and the top mirror are interdigitated in pairs. comp's eight units form one array beside the output pair, with OUT leaving at the right edge.
+The bias generator sits in a strip below on its own VDDB pin.
+doc/lna_core.png is made from the layout by `make doc/lna_core.png`.
 
 ## Building and testing
 
 ```
-make        # netlists every leaf cell and characterises the macro at tt, printing the results table
-make test   # tcltest cases of the measurement scripts, then signoff run on every configuration
+make        # netlists, the layout, its merged extraction, and the tt characterisation table
+make test   # tcltest cases of the scripts, then signoff run on every configuration
 ```
 
-`make` needs xschem, ngspice and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
+`make` needs xschem, ngspice, Magic, netgen, the klayout module of $PYTHON_EXE and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
+`make layout` writes build/layout/lna_core.gds, and `make extract` writes build/extracted/lna_core.merged.spice, which both configurations simulate.
 `.ci/run` installs what is missing from Debian's packages and calls `make test`, then prints the analysis seconds of each bench and signoff/pending.
+`crossings/run.sh` runs the shortest benches at the crossing corners, outside CI.
 
 ## Sign-off
 
-The project needs `signoff`, which runs the benches in `benches/` at the corners of `signoff/cowrie_echo.limits.toml` and holds every figure to the specification's limits.
+The project needs `signoff`, which runs the benches in `benches/` and the command benches in `scripts/` at the corners of the locked limits and holds every figure to the specification's limits.
 Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the project's one list of what is not met or not built yet, each with its reason.
 
-Each bench is a plain ngspice deck that prints its operating point before any figure, and `scripts/post.tcl` fails the run unless that point converged without ngspice's transient fallback and INP and OUT lie within 20 mV of VMID.
-The planted fault in `tests/faults/` shorts both nulling resistors of comp, and signoff checks that the loop bench then misses the phase margin.
-It is caught at ff_cold alone, at 54.4 deg against the limit of 55 deg (tt 55.7, ss_hot 57.0, ss_cold 55.8), so the margin of the catch is small.
+signoff/cowrie_echo.toml judges the macro with lna_core extracted. signoff/lna_core.toml judges the drawn core alone: DRC, LVS, extraction, bias settling, open-loop distortion and OUT-to-INP coupling.
+Each plain bench prints its operating point before any figure, and `scripts/post.tcl` fails the run unless that point converged without ngspice's transient fallback and INP and OUT lie within 20 mV of VMID.
+The startup and margin benches are Tcl commands that find each device of the core by its drain, gate and source nets in the netlist that signoff gives them, add up split devices, leave out dummies, write their own decks and fail when a device is missing.
 
-The Tcl measurements (THD, Tian's loop gain and phase margin, settling, the test step and the operating-point check) are in `scripts/measure.tcl` with tcltest cases in `tests/`.
+| Fault | Patch | Caught by |
+|---|---|---|
+| both nulling resistors shorted, in comp's schematic and in the layout | tests/faults/short_nulling_resistors.patch | phase_margin: 53.5 deg at ff_cold, and one more corner under 55 deg |
+| the first stage's via loop stops one column short | tests/faults/layout_slip.patch | lvs of signoff/lna_core.toml |
 
 | Bench | Figures | Run |
 |---|---|---|
 | ac | gain_5mhz_db, f_low_khz, f_high_mhz | AC analysis, OUT over INP, transducer source, 5 pF load |
 | noise | vn_5mhz_nv | output noise over the gain at 5 MHz, transducer resistance noiseless |
 | loop | pm_deg | Tian's double injection between lna_core's OUT and everything it drives |
-| startup | settle_us | 10 us supply ramp; VDD and VDDB pin currents, the tail, both folding sinks, both replica stacks and the output device, each held to its operating point at full supply |
+| startup | settle_us, ripple_mv, dip_settle_us, dip_offset_mv | command: supply ramp of tramp (10 us unless set); VDD and VDDB pin currents, tail, both folding sinks, both replica stacks and the output device, each held to its operating point at full supply; OUT's ringing while WAKE is high; with the 10 us ramp also a dip to 1.0 V for 5 us with PWR_OK low |
+| margin | margin_mv, iq_ua, iq_per_iref | command: VDS less VDSAT of 31 devices at rest and under 1.8 Vpp at 5 MHz; output quiescent current |
 | thd | thd_dbc, hd2_dbc, hd3_dbc | 1.8 Vpp at OUT, 8 coherent periods after 4 to settle, linearised to a 0.25 ns grid, Hann window |
 | power | power_mw | supply ramp, average supply power 2 to 5 us after WAKE falls, IREF included |
 | teststep | error_pct, feedthrough_pct | 100 mV TEST_IN step with a 5 ns edge from 50 Ohm, INP on a 1 pF pad, read 150 ns after the edge; the same step with TEST_EN low |
 | echo | gain_db | full-scale 12-cycle 5 MHz burst from the transducer, from the operating point |
 | powerup | gain_db | 10 us supply ramp, WAKE, a test-mode excursion, then a full-scale burst |
 | ramp | offset_mv | INP and OUT against VMID 5 us after PWR_OK, for 10 us, 100 us and 1 ms ramps |
+| mode | step_error_pct, entry_offset_mv, exit_offset_mv, echo_gain_db, echo_headroom_v | 10 us ramp, TEST_EN high at 12 us, a 100 mV step at 13 us read at 150 ns, exit at 15 us with TEST_IN high, a full-scale echo at 18 us; entry offset read before the step, exit offset 2 us after the exit |
+| psrr | psrr_1khz_db, psrr_100khz_db, psrr_1mhz_db, psrr_5mhz_db | supply to OUT over INP to OUT, each by AC analysis |
+| openloop | hd2_dbc, hd3_dbc | lna_core alone at 1.8 Vpp and 5 MHz, loaded by 5 pF and fbnet, DC point held by a lag-lead servo |
+| coupling | out_inp_ff | command: capacitance between OUT and INP in the extracted netlist |
 
 ## Reference documents
 
