@@ -82,12 +82,12 @@ proc draw_lna_fc {} {
         sink2 {kind sg13_hv_nmos w 10 l 1   nf 15 units 2 d FR   g VBN1 s SR   b VSS}
         casn1 {kind sg13_hv_nmos w 10 l 0.5 nf 8  units 2 d XL   g VBN2 s FL   b VSS}
         casn2 {kind sg13_hv_nmos w 10 l 0.5 nf 8  units 2 d GN   g VBN2 s FR   b VSS}
-        casp1 {kind sg13_hv_pmos w 10 l 0.5 nf 4  units 2 d XL   g VBP2 s TL   b VDD}
-        casp2 {kind sg13_hv_pmos w 10 l 0.5 nf 4  units 2 d GP   g VBP2 s TR   b VDD}
+        casp1 {kind sg13_hv_pmos w 10 l 0.5 nf 8  units 2 d XL   g VBP2 s TL   b VDD}
+        casp2 {kind sg13_hv_pmos w 10 l 0.5 nf 8  units 2 d GP   g VBP2 s TR   b VDD}
         top1  {kind sg13_hv_pmos w 10 l 1   nf 6  units 2 d TL   g XL   s VDD  b VDD}
         top2  {kind sg13_hv_pmos w 10 l 1   nf 6  units 2 d TR   g XL   s VDD  b VDD}
-        rsink1 {kind rppd w 10 l 15 top VSS bottom SL}
-        rsink2 {kind rppd w 10 l 15 top VSS bottom SR}
+        rsink1 {kind rppd w 10 l 7.5 top VSS bottom SL}
+        rsink2 {kind rppd w 10 l 7.5 top VSS bottom SR}
     }
 
     # floorplan constants
@@ -627,7 +627,7 @@ proc draw_ota_ab {} {
         Mrepp_src   {kind nmos w 10 l 1   nf 4  d VBPF g VBN1 s SP   b VSS}
         Mrepp_out   {kind pmos w 10 l 0.5 nf 2  d RP   g RP   s VDD  b VDD}
         Mrepp_float {kind pmos w 8  l 0.5 nf 2  d VBPF g VBPF s RP   b RP}
-        Rrepp       {kind rppd w 5  l 57  r1 SP  r2 VSS b VSS}
+        Rrepp       {kind rppd w 5  l 28.5 r1 SP  r2 VSS b VSS}
         Rz_p        {kind rppd w 4  l 6   r1 OUT r2 ZP  b VSS}
         Rz_n        {kind rppd w 4  l 6   r1 OUT r2 ZN  b VSS}
         Cc_p1       {kind cmim w 22.4 l 22.4 top GP bot ZP}
@@ -1183,11 +1183,11 @@ proc bias_label_xy {name} {
 proc draw_bias {{changes {}}} {
     # device table, row order left to right
     set devices {
-        Mcasp_diode   {kind sg13_hv_pmos w 3.2 l 0.5 nf 4 d VBP2  g VBP2  s PV   b VDDB}
-        Mdiode_cas    {kind sg13_hv_pmos w 3.2 l 0.5 nf 4 d VBP1  g VBP2  s PA   b VDDB}
+        Mcasp_diode   {kind sg13_hv_pmos w 2.5 l 1   nf 2 d VBP2  g VBP2  s PV   b VDDB}
+        Mdiode_cas    {kind sg13_hv_pmos w 3.2 l 0.5 nf 8 d VBP1  g VBP2  s PA   b VDDB}
         Mdiode        {kind sg13_hv_pmos w 5   l 1   nf 4 d PA    g VBP1  s VDDB b VDDB}
         Mcasn_src     {kind sg13_hv_pmos w 5   l 1   nf 4 d PB    g VBP1  s VDDB b VDDB}
-        Mcasn_src_cas {kind sg13_hv_pmos w 3.2 l 0.5 nf 4 d VBN2  g VBP2  s PB   b VDDB}
+        Mcasn_src_cas {kind sg13_hv_pmos w 3.2 l 0.5 nf 8 d VBN2  g VBP2  s PB   b VDDB}
         Mpullup       {kind sg13_hv_pmos w 0.5 l 20  nf 1 d START g VSS   s VDDB b VDDB}
         Mrdy_p        {kind sg13_hv_pmos w 2   l 0.5 nf 1 d RDY   g START s VDDB b VDDB}
         Mdet_pu       {kind sg13_hv_pmos w 0.5 l 20  nf 1 d HOLD  g VSS   s VDDB b VDDB}
@@ -1203,13 +1203,13 @@ proc draw_bias {{changes {}}} {
         Mloop         {kind sg13_hv_nmos w 4   l 1   nf 4 d NA    g IREF  s SNA  b VSS}
         Mref          {kind sg13_hv_nmos w 4   l 1   nf 2 d IREF  g IREF  s SREF b VSS}
         Mloop_cas     {kind sg13_hv_nmos w 4.8 l 0.5 nf 4 d VBP1  g VBN2  s NA   b VSS}
-        Mcasn_diode   {kind sg13_hv_nmos w 4.8 l 0.5 nf 4 d VBN2  g VBN2  s SV   b VSS}
-        Rsense        {kind rppd w 1 l 114  nf 12 p SD   n VSS b VSS}
-        Rcasp_sink    {kind rppd w 1 l 28.5 nf 4  p SNP  n VSS b VSS}
-        Rloop         {kind rppd w 1 l 28.5 nf 4  p SNA  n VSS b VSS}
-        Rref          {kind rppd w 1 l 57   nf 6  p SREF n VSS b VSS}
-        Rcasn         {kind rppd w 1 l 64   nf 8  p SV   n VSS b VSS}
-        Rcasp         {kind rppd w 1 l 50   nf 6  p VDDB n PV  b VSS}
+        Mcasn_diode   {kind sg13_hv_nmos w 1.8 l 1   nf 1 d VBN2  g VBN2  s SV   b VSS}
+        Rsense        {kind rppd w 1 l 57   nf 12 p SD   n VSS b VSS}
+        Rcasp_sink    {kind rppd w 1 l 14.25 nf 4 p SNP  n VSS b VSS}
+        Rloop         {kind rppd w 1 l 14.25 nf 4 p SNA  n VSS b VSS}
+        Rref          {kind rppd w 1 l 28.5 nf 6  p SREF n VSS b VSS}
+        Rcasn         {kind rppd w 1 l 14   nf 4  p SV   n VSS b VSS}
+        Rcasp         {kind rppd w 1 l 6    nf 2  p VDDB n PV  b VSS}
     }
     dict for {name change} $changes {
         dict set devices $name [dict merge [dict get $devices $name] $change]

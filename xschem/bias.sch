@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=SREF}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=VSS}
 T {sink over 37.5} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Rref w=1u l=57u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Rref w=1u l=28.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l5 lab=SREF}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l6 lab=VSS}
 T {sink degeneration times 37.5} 760 40 0 0 0.2 0.2 {}
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 1120 0 0 0 {name=l8 lab=VBP1}
 C {devices/lab_pin.sym} 1160 30 0 0 {name=l9 lab=PA}
 C {devices/lab_pin.sym} 1160 0 0 0 {name=l10 lab=VDDB}
 T {40 uA, tail over 25} 1180 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=Mdiode_cas l=0.5u w=12.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=Mdiode_cas l=0.5u w=25.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -30 0 0 {name=l11 lab=PA}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l12 lab=VBP2}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l13 lab=VBP1}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 2380 0 0 0 {name=l20 lab=IREF}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l21 lab=SNA}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l22 lab=VSS}
 T {40 uA} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=Rloop w=1u l=28.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=Rloop w=1u l=14.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l23 lab=SNA}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l24 lab=VSS}
 T {Rref over 2} 340 340 0 0 0.2 0.2 {}
@@ -56,39 +56,39 @@ C {devices/lab_pin.sym} 700 300 0 0 {name=l26 lab=VBP1}
 C {devices/lab_pin.sym} 740 330 0 0 {name=l27 lab=PB}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l28 lab=VDDB}
 T {40 uA} 760 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 300 0 0 {name=Mcasn_src_cas l=0.5u w=12.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 300 0 0 {name=Mcasn_src_cas l=0.5u w=25.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1160 270 0 0 {name=l29 lab=PB}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l30 lab=VBP2}
 C {devices/lab_pin.sym} 1160 330 0 0 {name=l31 lab=VBN2}
 C {devices/lab_pin.sym} 1160 300 0 0 {name=l32 lab=VDDB}
 T {Mcasp over 6.25} 1180 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 300 0 0 {name=Mcasn_diode l=0.5u w=19.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 300 0 0 {name=Mcasn_diode l=1u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 270 0 0 {name=l33 lab=VBN2}
 C {devices/lab_pin.sym} 1540 300 0 0 {name=l34 lab=VBN2}
 C {devices/lab_pin.sym} 1580 330 0 0 {name=l35 lab=SV}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l36 lab=VSS}
-T {Mcasn over 6.25} 1600 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1980 300 0 0 {name=Rcasn w=1u l=64u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {narrow: VBN2 sits one VGS of Mcasn plus the sinks' overdrive above Rcasn} 1600 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1980 300 0 0 {name=Rcasn w=1u l=14u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1980 270 0 0 {name=l37 lab=SV}
 C {devices/lab_pin.sym} 1980 330 0 0 {name=l38 lab=VSS}
-T {folding nodes near 0.68 V} 2020 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=Rcasp w=1u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {the sinks' own degeneration drop} 2020 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=Rcasp w=1u l=6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 270 0 0 {name=l39 lab=VDDB}
 C {devices/lab_pin.sym} 2400 330 0 0 {name=l40 lab=PV}
-T {top mirror drains 0.5 V below VDD} 2440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=Mcasp_diode l=0.5u w=12.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {short: the level shift comes from Mcasp_diode} 2440 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=Mcasp_diode l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l41 lab=PV}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l42 lab=VBP2}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l43 lab=VBP2}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l44 lab=VDDB}
-T {Mcasp over 6.25} 340 640 0 0 0.2 0.2 {}
+T {narrow: the top mirror drains sit two overdrives below VDD} 340 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=Mcasp_sink l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 570 0 0 {name=l45 lab=VBP2}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l46 lab=IREF}
 C {devices/lab_pin.sym} 740 630 0 0 {name=l47 lab=SNP}
 C {devices/lab_pin.sym} 740 600 0 0 {name=l48 lab=VSS}
 T {40 uA} 760 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1140 600 0 0 {name=Rcasp_sink w=1u l=28.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 600 0 0 {name=Rcasp_sink w=1u l=14.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1140 570 0 0 {name=l49 lab=SNP}
 C {devices/lab_pin.sym} 1140 630 0 0 {name=l50 lab=VSS}
 T {Rref over 2} 1180 640 0 0 0.2 0.2 {}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 280 900 0 0 {name=l64 lab=IREF}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l65 lab=SD}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l66 lab=VSS}
 T {pulls START low once the loop conducts} 340 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 900 0 0 {name=Rsense w=1u l=114u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 900 0 0 {name=Rsense w=1u l=57u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 870 0 0 {name=l67 lab=SD}
 C {devices/lab_pin.sym} 720 930 0 0 {name=l68 lab=VSS}
 T {Rref times 2} 760 940 0 0 0.2 0.2 {}

@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 700 300 0 0 {name=l30 lab=VBN1}
 C {devices/lab_pin.sym} 740 330 0 0 {name=l31 lab=SP}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l32 lab=VSS}
 T {100 uA from the IREF diode} 760 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1140 300 0 0 {name=Rrepp w=5u l=57u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 300 0 0 {name=Rrepp w=5u l=28.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1140 270 0 0 {name=l33 lab=SP}
 C {devices/lab_pin.sym} 1140 330 0 0 {name=l34 lab=VSS}
 T {Rref over 5} 1180 340 0 0 0.2 0.2 {}

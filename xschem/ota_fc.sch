@@ -81,14 +81,14 @@ C {devices/lab_pin.sym} 1960 300 0 0 {name=l42 lab=VBN1}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l43 lab=SR}
 C {devices/lab_pin.sym} 2000 300 0 0 {name=l44 lab=VSS}
 T {730 uA, vdsat 0.21 V} 2020 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=Rsink1 w=10u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=Rsink1 w=10u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 270 0 0 {name=l45 lab=SL}
 C {devices/lab_pin.sym} 2400 330 0 0 {name=l46 lab=VSS}
-T {degeneration 0.29 V cuts sink noise} 2440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=Rsink2 w=10u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {degeneration 0.15 V cuts sink noise} 2440 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=Rsink2 w=10u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 570 0 0 {name=l47 lab=SR}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l48 lab=VSS}
-T {degeneration 0.29 V cuts sink noise} 340 640 0 0 0.2 0.2 {}
+T {degeneration 0.15 V cuts sink noise} 340 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=Mcasn1 l=0.5u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 570 0 0 {name=l49 lab=XL}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l50 lab=VBN2}
@@ -101,13 +101,13 @@ C {devices/lab_pin.sym} 1120 600 0 0 {name=l54 lab=VBN2}
 C {devices/lab_pin.sym} 1160 630 0 0 {name=l55 lab=FR}
 C {devices/lab_pin.sym} 1160 600 0 0 {name=l56 lab=VSS}
 T {wide for low vdsat under GN} 1180 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 600 0 0 {name=Mcasp1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 600 0 0 {name=Mcasp1 l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 570 0 0 {name=l57 lab=TL}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l58 lab=VBP2}
 C {devices/lab_pin.sym} 1580 630 0 0 {name=l59 lab=XL}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l60 lab=VDD}
 T {240 uA cascode} 1600 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1980 600 0 0 {name=Mcasp2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1980 600 0 0 {name=Mcasp2 l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2000 570 0 0 {name=l61 lab=TR}
 C {devices/lab_pin.sym} 1960 600 0 0 {name=l62 lab=VBP2}
 C {devices/lab_pin.sym} 2000 630 0 0 {name=l63 lab=GP}

@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 720 490 0 0 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 680 460 0 0 {name=l59 lab=WAKE}
 C {devices/lab_pin.sym} 720 460 0 0 {name=l60 lab=VSS}
 T {inp precharge} 1500 -360 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -300 0 0 {name=Mip_n l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -300 0 0 {name=Mip_n l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -330 0 0 {name=l61 lab=INP}
 C {devices/lab_pin.sym} 1520 -270 0 0 {name=l62 lab=VMID}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l63 lab=WAKE}
@@ -111,12 +111,12 @@ C {devices/lab_pin.sym} 1520 -300 0 0 {name=l64 lab=VSS}
 T {equal n and p without dummies. Half-size dummies
 gave a larger OUT step in simulation and double
 the junction load on INP and INN} 1560 -310 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=Mip_p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=Mip_p l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -230 0 0 {name=l65 lab=VMID}
 C {devices/lab_pin.sym} 1520 -170 0 0 {name=l66 lab=INP}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l67 lab=WAKE_N}
 C {devices/lab_pin.sym} 1520 -200 0 0 {name=l68 lab=VDD}
-T {about 1 kOhm at mid-supply, 4 fF on INP when off} 1560 -210 0 0 0 0.2 0.2 {}
+T {wide, so that INP settles from a supply dip within WAKE} 1560 -210 0 0 0 0.2 0.2 {}
 T {output tie} 1500 -100 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -40 0 0 {name=Mtie_n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -70 0 0 {name=l69 lab=INN}
@@ -136,27 +136,27 @@ C {devices/lab_pin.sym} 1500 150 0 0 {name=l77 lab=TIE}
 C {devices/lab_pin.sym} 1500 210 0 0 {name=l78 lab=OUT}
 T {10 kOhm} 1540 170 0 0 0 0.2 0.2 {}
 T {fast divider} 2300 -360 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -300 0 0 {name=Mdivp l=0.45u w=64u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -300 0 0 {name=Mdivp l=0.45u w=128u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -330 0 0 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 2320 -270 0 0 {name=l80 lab=DIVTOP}
 C {devices/lab_pin.sym} 2280 -300 0 0 {name=l81 lab=WAKE_N}
 C {devices/lab_pin.sym} 2320 -300 0 0 {name=l82 lab=VDD}
 T {4 x 16u against 16u n for equal on-resistance,
 DIVMID within 3.5 mV of VDD/2} 2360 -310 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2320 -190 0 0 {name=Rdivtop w=1e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2320 -190 0 0 {name=Rdivtop w=1e-6 l=9.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2320 -220 0 0 {name=l83 lab=DIVTOP}
 C {devices/lab_pin.sym} 2320 -160 0 0 {name=l84 lab=DIVMID}
-T {5 kOhm} 2360 -200 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2320 -90 0 0 {name=Rdivbot w=1e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {2.5 kOhm} 2360 -200 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2320 -90 0 0 {name=Rdivbot w=1e-6 l=9.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2320 -120 0 0 {name=l85 lab=DIVMID}
 C {devices/lab_pin.sym} 2320 -60 0 0 {name=l86 lab=DIVBOT}
-T {5 kOhm} 2360 -100 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 20 0 0 {name=Mdivn l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2.5 kOhm} 2360 -100 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 20 0 0 {name=Mdivn l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -10 0 0 {name=l87 lab=DIVBOT}
 C {devices/lab_pin.sym} 2320 50 0 0 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 2280 20 0 0 {name=l89 lab=WAKE}
 C {devices/lab_pin.sym} 2320 20 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 140 0 0 {name=Mvm_n l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 140 0 0 {name=Mvm_n l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 110 0 0 {name=l91 lab=DIVMID}
 C {devices/lab_pin.sym} 2320 170 0 0 {name=l92 lab=VMID}
 C {devices/lab_pin.sym} 2280 140 0 0 {name=l93 lab=WAKE}
@@ -165,7 +165,7 @@ T {DIVMID reaches VMID through its own gate, which
 opens before the rail switches because it sits
 at mid-supply. A rail switch opening first would
 pull VMID by about 16 mV per ns of skew} 2360 130 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 240 0 0 {name=Mvm_p l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 240 0 0 {name=Mvm_p l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 210 0 0 {name=l95 lab=VMID}
 C {devices/lab_pin.sym} 2320 270 0 0 {name=l96 lab=DIVMID}
 C {devices/lab_pin.sym} 2280 240 0 0 {name=l97 lab=WAKE_N}

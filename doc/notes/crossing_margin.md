@@ -1,15 +1,16 @@
 # Saturation margin at the crossings
 
 ## Failure
-At the crossings the margin bench reads 45 mV (Msink2, ss_hot_bcs), 61 mV (Mcasn2, ff_hot_low) and -33 mV (Mcasn2, ff_cold_wcs), and at ff, 85 C, 3.6 V with wcs passives the operating point needs ngspice's transient fallback.
+With resistor-set cascode biases the margin bench read 45 mV (Msink2, ss_hot_bcs), 61 mV (Mcasn2, ff_hot_low) and -33 mV (Mcasn2, ff_cold_wcs) at the crossings, and at ff, 85 C, 3.6 V with wcs passives the operating point needed ngspice's transient fallback.
 
 ## Cause
-The folding node FR sits at VBN2 less Mcasn2's VGS, and VBN2 is 40 uA through Rcasn (0.66 V) above a diode, so FR follows the rppd corner by about 0.1 V while the sinks' own degeneration moves only 0.044 V. GN, the top of the stack, is the output NMOS's VGS, which falls with temperature and in ff. At ff and 85 C the degeneration, the sink's and the cascode's saturation voltages and 100 mV for each do not fit under GN with wcs passives, whatever VBN2 is. On the P side the top mirror's drain drop is Rcasp's alone.
+The folding node FR sat at VBN2 less Mcasn2's VGS, and VBN2 was 40 uA through Rcasn (0.66 V) above a wide diode, so FR followed the rppd corner by about 0.1 V while the sinks' own degeneration moved only 0.044 V. The top mirror's drain drop was Rcasp's 0.53 V alone. Each stack was therefore squeezed at one end of the passives' range. GN, the top of the N stack, is the output NMOS's VGS, which also falls with temperature and in ff.
 
 ## Attempts
-1. Mcasn1 and Mcasn2 from 120 to 160 um and Rcasn from 66 to 64 um: met at the four corners (103 mV at ss_hot), not at the crossings (the table in doc/crossings.md).
+1. Mcasn1 and Mcasn2 from 120 to 160 um and Rcasn from 66 to 64 um: met at the four corners (103 mV at ss_hot), not at the crossings.
 2. Mcasn from 160 to 240 um: FR rose with the lower VGS and Mcasn2 fell to 80 mV at ff_cold, so it was undone.
-3. VBN2 made to follow the transistors: Rcasn cut to 28 um (0.29 V, the sinks' own drop) with a narrow diode (2 um by 1 um) above it, on the schematic. The sinks then kept 109 to 177 mV at every corner and crossing, but Mcasn2 fell to -12 mV at ff_hot_low and 16 mV at fs_hot, because FR no longer falls with the output NMOS's VGS. It was undone.
+3. VBN2 from a narrow diode over a short Rcasn, on the schematic: the sinks kept 109 to 177 mV everywhere, but Mcasn2 fell to -12 mV at ff_hot_low, since with 0.29 V of degeneration the N stack has no room at ff and 85 C. It was undone.
+4. Kept: every degeneration that mirrors IREF halved (Rref, Rsink, Rrepp, Rloop, Rcasp_sink, Rsense, so the ratios stand), which frees 0.15 V under GN at a cost of about 5 % more noise. VBN2 is a narrow diode (1.8 by 1 um) over Rcasn of 14 um, the sinks' own drop, so the sinks' margin follows the transistors. VBP2 is a narrow PMOS diode (5 by 1 um) under 6 um of Rcasp, so the top mirror's drain drop is two overdrives rather than a resistor's drop. Mcasp1 and Mcasp2 doubled to 160 um, with the bias generator's PMOS cascodes doubled to match. On the extracted core the least margin is 103 to 146 mV at the four corners and at least 105 mV at every crossing but two.
 
 ## What remains
-Room under GN has to come from less sink degeneration (with more noise from the sinks) or a larger VGS in the output NMOS (with a lower output pole), together with cascode biases that follow the transistors on both sides. The item stays in signoff/pending with its best figures.
+At ff_hot_low and ff_hot_wcs Mcasn2 keeps 85 and 62 mV under 1.8 Vpp (122 and 100 mV at rest). Moving more of the N stack from the sinks to Mcasn2 would take the sinks under 100 mV at ss_cold. The item stays in signoff/pending with its figures.
