@@ -78,12 +78,12 @@ proc draw_lna_fc {} {
         in1   {kind sg13_hv_pmos w 10 l 0.5 nf 48 units 4 d FR   g INP  s TAIL b TAIL}
         in2   {kind sg13_hv_pmos w 10 l 0.5 nf 48 units 4 d FL   g INN  s TAIL b TAIL}
         dummy {kind sg13_hv_pmos w 10 l 0.5 nf 4  d TAIL g TAIL s TAIL b TAIL}
-        sink1 {kind sg13_hv_nmos w 10 l 1   nf 15 units 2 d FL   g VBN1 s SL   b VSS}
-        sink2 {kind sg13_hv_nmos w 10 l 1   nf 15 units 2 d FR   g VBN1 s SR   b VSS}
+        sink1 {kind sg13_hv_nmos w 10 l 1   nf 15 units 3 d FL   g VBN1 s SL   b VSS}
+        sink2 {kind sg13_hv_nmos w 10 l 1   nf 15 units 3 d FR   g VBN1 s SR   b VSS}
         casn1 {kind sg13_hv_nmos w 10 l 0.5 nf 8  units 2 d XL   g VBN2 s FL   b VSS}
         casn2 {kind sg13_hv_nmos w 10 l 0.5 nf 8  units 2 d GN   g VBN2 s FR   b VSS}
-        casp1 {kind sg13_hv_pmos w 10 l 0.5 nf 8  units 2 d XL   g VBP2 s TL   b VDD}
-        casp2 {kind sg13_hv_pmos w 10 l 0.5 nf 8  units 2 d GP   g VBP2 s TR   b VDD}
+        casp1 {kind sg13_hv_pmos w 10 l 0.5 nf 12 units 2 d XL   g VBP2 s TL   b VDD}
+        casp2 {kind sg13_hv_pmos w 10 l 0.5 nf 12 units 2 d GP   g VBP2 s TR   b VDD}
         top1  {kind sg13_hv_pmos w 10 l 1   nf 6  units 2 d TL   g XL   s VDD  b VDD}
         top2  {kind sg13_hv_pmos w 10 l 1   nf 6  units 2 d TR   g XL   s VDD  b VDD}
         rsink1 {kind rppd w 10 l 7.5 top VSS bottom SL}
@@ -624,7 +624,7 @@ proc draw_ota_ab {} {
         Mrepn_src   {kind pmos w 10 l 1   nf 5  d VBNF g VBP1 s VDD  b VDD}
         Mrepn_float {kind nmos w 8  l 0.5 nf 1  d VBNF g VBNF s RN   b VSS}
         Mrepn_out   {kind nmos w 6  l 0.5 nf 1  d RN   g RN   s VSS  b VSS}
-        Mrepp_src   {kind nmos w 10 l 1   nf 4  d VBPF g VBN1 s SP   b VSS}
+        Mrepp_src   {kind nmos w 10 l 1   nf 6  d VBPF g VBN1 s SP   b VSS}
         Mrepp_out   {kind pmos w 10 l 0.5 nf 2  d RP   g RP   s VDD  b VDD}
         Mrepp_float {kind pmos w 8  l 0.5 nf 2  d VBPF g VBPF s RP   b RP}
         Rrepp       {kind rppd w 5  l 28.5 r1 SP  r2 VSS b VSS}
@@ -1183,11 +1183,11 @@ proc bias_label_xy {name} {
 proc draw_bias {{changes {}}} {
     # device table, row order left to right
     set devices {
-        Mcasp_diode   {kind sg13_hv_pmos w 2.5 l 1   nf 2 d VBP2  g VBP2  s PV   b VDDB}
-        Mdiode_cas    {kind sg13_hv_pmos w 3.2 l 0.5 nf 8 d VBP1  g VBP2  s PA   b VDDB}
+        Mcasp_diode   {kind sg13_hv_pmos w 3   l 1   nf 2 d VBP2  g VBP2  s PV   b VDDB}
+        Mdiode_cas    {kind sg13_hv_pmos w 3.2 l 0.5 nf 12 d VBP1  g VBP2  s PA   b VDDB}
         Mdiode        {kind sg13_hv_pmos w 5   l 1   nf 4 d PA    g VBP1  s VDDB b VDDB}
         Mcasn_src     {kind sg13_hv_pmos w 5   l 1   nf 4 d PB    g VBP1  s VDDB b VDDB}
-        Mcasn_src_cas {kind sg13_hv_pmos w 3.2 l 0.5 nf 8 d VBN2  g VBP2  s PB   b VDDB}
+        Mcasn_src_cas {kind sg13_hv_pmos w 3.2 l 0.5 nf 12 d VBN2  g VBP2  s PB   b VDDB}
         Mpullup       {kind sg13_hv_pmos w 0.5 l 20  nf 1 d START g VSS   s VDDB b VDDB}
         Mrdy_p        {kind sg13_hv_pmos w 2   l 0.5 nf 1 d RDY   g START s VDDB b VDDB}
         Mdet_pu       {kind sg13_hv_pmos w 0.5 l 20  nf 1 d HOLD  g VSS   s VDDB b VDDB}
@@ -1198,12 +1198,12 @@ proc draw_bias {{changes {}}} {
         Mrdy_n        {kind sg13_hv_nmos w 1   l 0.5 nf 1 d RDY   g START s VSS  b VSS}
         Mstart        {kind sg13_hv_nmos w 1   l 2   nf 1 d VBP1  g START s VSS  b VSS}
         Msense_cas    {kind sg13_hv_nmos w 2   l 1   nf 1 d START g VBN2  s DM   b VSS}
-        Msense        {kind sg13_hv_nmos w 4   l 1   nf 1 d DM    g IREF  s SD   b VSS}
-        Mcasp_sink    {kind sg13_hv_nmos w 4   l 1   nf 4 d VBP2  g IREF  s SNP  b VSS}
-        Mloop         {kind sg13_hv_nmos w 4   l 1   nf 4 d NA    g IREF  s SNA  b VSS}
-        Mref          {kind sg13_hv_nmos w 4   l 1   nf 2 d IREF  g IREF  s SREF b VSS}
+        Msense        {kind sg13_hv_nmos w 3   l 1   nf 2 d DM    g IREF  s SD   b VSS}
+        Mcasp_sink    {kind sg13_hv_nmos w 4   l 1   nf 6 d VBP2  g IREF  s SNP  b VSS}
+        Mloop         {kind sg13_hv_nmos w 4   l 1   nf 6 d NA    g IREF  s SNA  b VSS}
+        Mref          {kind sg13_hv_nmos w 4   l 1   nf 3 d IREF  g IREF  s SREF b VSS}
         Mloop_cas     {kind sg13_hv_nmos w 4.8 l 0.5 nf 4 d VBP1  g VBN2  s NA   b VSS}
-        Mcasn_diode   {kind sg13_hv_nmos w 1.8 l 1   nf 1 d VBN2  g VBN2  s SV   b VSS}
+        Mcasn_diode   {kind sg13_hv_nmos w 2   l 1   nf 1 d VBN2  g VBN2  s SV   b VSS}
         Rsense        {kind rppd w 1 l 57   nf 12 p SD   n VSS b VSS}
         Rcasp_sink    {kind rppd w 1 l 14.25 nf 4 p SNP  n VSS b VSS}
         Rloop         {kind rppd w 1 l 14.25 nf 4 p SNA  n VSS b VSS}

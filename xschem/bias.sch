@@ -12,7 +12,7 @@ C {devices/opin.sym} -200 160 0 0 {name=p5 lab=VBP2}
 C {devices/opin.sym} -200 200 0 0 {name=p6 lab=VBN2}
 C {devices/opin.sym} -200 240 0 0 {name=p7 lab=RDY}
 C {devices/opin.sym} -200 280 0 0 {name=p8 lab=HOLD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=Mref l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=Mref l=1u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=SREF}
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 1120 0 0 0 {name=l8 lab=VBP1}
 C {devices/lab_pin.sym} 1160 30 0 0 {name=l9 lab=PA}
 C {devices/lab_pin.sym} 1160 0 0 0 {name=l10 lab=VDDB}
 T {40 uA, tail over 25} 1180 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=Mdiode_cas l=0.5u w=25.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=Mdiode_cas l=0.5u w=38.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -30 0 0 {name=l11 lab=PA}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l12 lab=VBP2}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l13 lab=VBP1}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 1960 0 0 0 {name=l16 lab=VBN2}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l17 lab=NA}
 C {devices/lab_pin.sym} 2000 0 0 0 {name=l18 lab=VSS}
 T {off while VBN2 is low} 2020 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=Mloop l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=Mloop l=1u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l19 lab=NA}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l20 lab=IREF}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l21 lab=SNA}
@@ -56,13 +56,13 @@ C {devices/lab_pin.sym} 700 300 0 0 {name=l26 lab=VBP1}
 C {devices/lab_pin.sym} 740 330 0 0 {name=l27 lab=PB}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l28 lab=VDDB}
 T {40 uA} 760 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 300 0 0 {name=Mcasn_src_cas l=0.5u w=25.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 300 0 0 {name=Mcasn_src_cas l=0.5u w=38.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1160 270 0 0 {name=l29 lab=PB}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l30 lab=VBP2}
 C {devices/lab_pin.sym} 1160 330 0 0 {name=l31 lab=VBN2}
 C {devices/lab_pin.sym} 1160 300 0 0 {name=l32 lab=VDDB}
 T {Mcasp over 6.25} 1180 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 300 0 0 {name=Mcasn_diode l=1u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 300 0 0 {name=Mcasn_diode l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 270 0 0 {name=l33 lab=VBN2}
 C {devices/lab_pin.sym} 1540 300 0 0 {name=l34 lab=VBN2}
 C {devices/lab_pin.sym} 1580 330 0 0 {name=l35 lab=SV}
@@ -76,13 +76,13 @@ C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=Rcasp w=1u l=6u model=rppd body=VSS sp
 C {devices/lab_pin.sym} 2400 270 0 0 {name=l39 lab=VDDB}
 C {devices/lab_pin.sym} 2400 330 0 0 {name=l40 lab=PV}
 T {short: the level shift comes from Mcasp_diode} 2440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=Mcasp_diode l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=Mcasp_diode l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l41 lab=PV}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l42 lab=VBP2}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l43 lab=VBP2}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l44 lab=VDDB}
 T {narrow: the top mirror drains sit two overdrives below VDD} 340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=Mcasp_sink l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=Mcasp_sink l=1u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 570 0 0 {name=l45 lab=VBP2}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l46 lab=IREF}
 C {devices/lab_pin.sym} 740 630 0 0 {name=l47 lab=SNP}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 2380 600 0 0 {name=l60 lab=VBN2}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l61 lab=DM}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l62 lab=VSS}
 T {conducts only once VBN2 is up} 2440 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 900 0 0 {name=Msense l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 900 0 0 {name=Msense l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l63 lab=DM}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l64 lab=IREF}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l65 lab=SD}

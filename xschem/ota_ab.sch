@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 280 300 0 0 {name=l26 lab=RN}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l28 lab=VSS}
 T {Mout_n over 7} 340 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 300 0 0 {name=Mrepp_src l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 300 0 0 {name=Mrepp_src l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 270 0 0 {name=l29 lab=VBPF}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l30 lab=VBN1}
 C {devices/lab_pin.sym} 740 330 0 0 {name=l31 lab=SP}

@@ -69,18 +69,18 @@ C {devices/lab_pin.sym} 1120 300 0 0 {name=l34 lab=INN}
 C {devices/lab_pin.sym} 1160 330 0 0 {name=l35 lab=FL}
 C {devices/lab_pin.sym} 1160 300 0 0 {name=l36 lab=TAIL}
 T {common-centroid quarter} 1180 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 300 0 0 {name=Msink1 l=1u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 300 0 0 {name=Msink1 l=1u w=450u ng=45 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 270 0 0 {name=l37 lab=FL}
 C {devices/lab_pin.sym} 1540 300 0 0 {name=l38 lab=VBN1}
 C {devices/lab_pin.sym} 1580 330 0 0 {name=l39 lab=SL}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l40 lab=VSS}
-T {730 uA, vdsat 0.21 V} 1600 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1980 300 0 0 {name=Msink2 l=1u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {720 uA, vdsat 0.19 V} 1600 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1980 300 0 0 {name=Msink2 l=1u w=450u ng=45 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l41 lab=FR}
 C {devices/lab_pin.sym} 1960 300 0 0 {name=l42 lab=VBN1}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l43 lab=SR}
 C {devices/lab_pin.sym} 2000 300 0 0 {name=l44 lab=VSS}
-T {730 uA, vdsat 0.21 V} 2020 340 0 0 0.2 0.2 {}
+T {720 uA, vdsat 0.19 V} 2020 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=Rsink1 w=10u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 270 0 0 {name=l45 lab=SL}
 C {devices/lab_pin.sym} 2400 330 0 0 {name=l46 lab=VSS}
@@ -101,13 +101,13 @@ C {devices/lab_pin.sym} 1120 600 0 0 {name=l54 lab=VBN2}
 C {devices/lab_pin.sym} 1160 630 0 0 {name=l55 lab=FR}
 C {devices/lab_pin.sym} 1160 600 0 0 {name=l56 lab=VSS}
 T {wide for low vdsat under GN} 1180 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 600 0 0 {name=Mcasp1 l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 600 0 0 {name=Mcasp1 l=0.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 570 0 0 {name=l57 lab=TL}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l58 lab=VBP2}
 C {devices/lab_pin.sym} 1580 630 0 0 {name=l59 lab=XL}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l60 lab=VDD}
 T {240 uA cascode} 1600 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1980 600 0 0 {name=Mcasp2 l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1980 600 0 0 {name=Mcasp2 l=0.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2000 570 0 0 {name=l61 lab=TR}
 C {devices/lab_pin.sym} 1960 600 0 0 {name=l62 lab=VBP2}
 C {devices/lab_pin.sym} 2000 630 0 0 {name=l63 lab=GP}
@@ -118,13 +118,13 @@ C {devices/lab_pin.sym} 2420 570 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l66 lab=XL}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l67 lab=TL}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l68 lab=VDD}
-T {240 uA, VSD 0.5 V against VDSAT 0.26 V} 2440 640 0 0 0.2 0.2 {}
+T {240 uA, VSD 0.45 V against VDSAT 0.26 V} 2440 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 0 0 {name=Mtop2 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l70 lab=XL}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l71 lab=TR}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l72 lab=VDD}
-T {240 uA, VSD 0.5 V against VDSAT 0.26 V} 340 940 0 0 0.2 0.2 {}
+T {240 uA, VSD 0.45 V against VDSAT 0.26 V} 340 940 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=lw1a lab=TAIL}
 C {devices/lab_pin.sym} 0 1130 0 0 {name=lw1b lab=VSS}
