@@ -1183,7 +1183,7 @@ proc bias_label_xy {name} {
 proc draw_bias {{changes {}}} {
     # device table, row order left to right
     set devices {
-        Mcasp_diode   {kind sg13_hv_pmos w 3   l 1   nf 2 d VBP2  g VBP2  s PV   b VDDB}
+        Mcasp_diode   {kind sg13_hv_pmos w 2.75 l 1  nf 2 d VBP2  g VBP2  s PV   b VDDB}
         Mdiode_cas    {kind sg13_hv_pmos w 3.2 l 0.5 nf 12 d VBP1  g VBP2  s PA   b VDDB}
         Mdiode        {kind sg13_hv_pmos w 5   l 1   nf 4 d PA    g VBP1  s VDDB b VDDB}
         Mcasn_src     {kind sg13_hv_pmos w 5   l 1   nf 4 d PB    g VBP1  s VDDB b VDDB}
@@ -1203,7 +1203,7 @@ proc draw_bias {{changes {}}} {
         Mloop         {kind sg13_hv_nmos w 4   l 1   nf 6 d NA    g IREF  s SNA  b VSS}
         Mref          {kind sg13_hv_nmos w 4   l 1   nf 3 d IREF  g IREF  s SREF b VSS}
         Mloop_cas     {kind sg13_hv_nmos w 4.8 l 0.5 nf 4 d VBP1  g VBN2  s NA   b VSS}
-        Mcasn_diode   {kind sg13_hv_nmos w 2   l 1   nf 1 d VBN2  g VBN2  s SV   b VSS}
+        Mcasn_diode   {kind sg13_hv_nmos w 2.3 l 1   nf 1 d VBN2  g VBN2  s SV   b VSS}
         Rsense        {kind rppd w 1 l 57   nf 12 p SD   n VSS b VSS}
         Rcasp_sink    {kind rppd w 1 l 14.25 nf 4 p SNP  n VSS b VSS}
         Rloop         {kind rppd w 1 l 14.25 nf 4 p SNA  n VSS b VSS}

@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1120 300 0 0 {name=l30 lab=VBP2}
 C {devices/lab_pin.sym} 1160 330 0 0 {name=l31 lab=VBN2}
 C {devices/lab_pin.sym} 1160 300 0 0 {name=l32 lab=VDDB}
 T {Mcasp over 6.25} 1180 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 300 0 0 {name=Mcasn_diode l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 300 0 0 {name=Mcasn_diode l=1u w=2.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 270 0 0 {name=l33 lab=VBN2}
 C {devices/lab_pin.sym} 1540 300 0 0 {name=l34 lab=VBN2}
 C {devices/lab_pin.sym} 1580 330 0 0 {name=l35 lab=SV}
@@ -76,7 +76,7 @@ C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=Rcasp w=1u l=6u model=rppd body=VSS sp
 C {devices/lab_pin.sym} 2400 270 0 0 {name=l39 lab=VDDB}
 C {devices/lab_pin.sym} 2400 330 0 0 {name=l40 lab=PV}
 T {short: the level shift comes from Mcasp_diode} 2440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=Mcasp_diode l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=Mcasp_diode l=1u w=5.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l41 lab=PV}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l42 lab=VBP2}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l43 lab=VBP2}
