@@ -22,7 +22,7 @@ The last two columns name the bench or test that covers each case and what its r
      - blocks thd_5mhz
      - Budget each harmonic at its own frequency, with the loop crossover at 35 MHz (tt). The thd bench prints HD2 and HD3 next to THD.
      - thd bench, every corner
-     - Run with the extracted core. Worst THD -57.7 dBc at ss_hot. The open-loop run of the extracted core alone (openloop bench, own rows in signoff/lna_core.toml) gives HD2 -53.9 dBc and HD3 -63.8 dBc at ss_hot against -42 and -44 dBc.
+     - Run with the extracted core. Worst THD -57.9 dBc at ss_hot. The open-loop run of the extracted core alone (openloop bench, own rows in signoff/lna_core.toml) gives HD2 -54.1 dBc and HD3 -63.9 dBc at ss_hot against -42 and -44 dBc.
    * - 2
      - After the supply ramp INP settles through Rbias into the transducer's 62 pF (310 us) and INN through the T-network into Cin, so OUT sits at a rail and every amplifier current is off its final value for hundreds of microseconds.
      - blocks bias_settle
@@ -46,7 +46,7 @@ The last two columns name the bench or test that covers each case and what its r
      - costs gain margin
      - Cin stays 37 units.
      - ac bench, every corner
-     - Run with the extracted core. 15.06 to 15.11 dB over the corners.
+     - Run with the extracted core. 15.07 to 15.11 dB over the corners.
    * - 6
      - A halved input tail raises the noise only to about 4.3 nV/rtHz and the model refits to it, so the planted fault fails no row.
      - blocks the fault check
@@ -70,13 +70,13 @@ The last two columns name the bench or test that covers each case and what its r
      - costs phase margin
      - Output pole at least twice the crossover at ff_cold, with the nulling resistor sized there.
      - loop bench, every corner
-     - Run with the extracted core. 67.1 deg at ff_cold, the lowest of the four corners. With both nulling resistors shorted in the schematic and the layout (the planted fault) ff_cold falls to 53.5 deg.
+     - Run with the extracted core. 66.7 deg at ff_cold, the lowest of the four corners. With both nulling resistors shorted in the schematic and the layout (the planted fault) ff_cold falls to 53.3 deg.
    * - 10
      - Noise at 85 C used strong-inversion scaling. In moderate inversion the pair's gm falls to 4.6 mS at ss_hot and the noise reaches 3.94 nV/rtHz.
      - minor
      - Input tail raised to 1.0 mA.
      - noise bench, every corner
-     - Run. 3.70 nV/rtHz at ss_hot with the extracted core, the worst corner (3.29 on the schematic).
+     - Run. 3.89 nV/rtHz at ss_hot with the extracted core, the worst corner (3.50 on the schematic), after the folding sinks' degeneration was halved for headroom (case 23).
    * - 11
      - A failed operating point becomes ngspice's transient operating point, which can leave INP near 0 V and OUT at VSS, and the loop bench then linearises an output stage in triode.
      - blocks phase_margin silently
@@ -88,7 +88,7 @@ The last two columns name the bench or test that covers each case and what its r
      - blocks the echo after slow ramps
      - The macro has a PWR_OK input from the chip's supply supervisor. The WAKE delay starts only when RDY and PWR_OK are both high.
      - ramp bench (own row precharge_ramp) with 10 us, 100 us and 1 ms ramps, every corner
-     - Run with the extracted core. At most 2.47 mV (ss_hot, 10 us ramp).
+     - Run with the extracted core. At most 3.48 mV (ss_hot, 1 ms ramp).
    * - 13
      - The startup bench read only pin currents. The folding sinks take a fixed current and the PMOS mirror supplies the rest, so a tail 10 % low moves no pin current. The final value was also taken 10 us after the ramp, while INP settles in 310 us.
      - blocks bias_settle
@@ -106,7 +106,7 @@ The last two columns name the bench or test that covers each case and what its r
      - blocks test_step in the tester's sequence, and the echo after a test
      - VTC is tied to VMID while WAKE is high. Each TEST_EN edge closes the 10 kOhm tie between OUT and INN for about 0.3 us, from two RC edge detectors and the precharge gate in wake.
      - mode bench, every corner, 12 mismatch samples (own rows mode_step, mode_entry, mode_exit, mode_echo, mode_headroom)
-     - Run with the extracted core. Step error -0.82 to -0.27 %, OUT within 3.4 mV of VMID before the step and 5.9 mV 2 us after the exit, echo 15.05 to 15.11 dB with its peaks at least 0.58 V from either rail.
+     - Run with the extracted core. Step error -0.82 to -0.27 %, OUT within 5.4 mV of VMID before the step and 9.6 mV 2 us after the exit, echo 15.06 to 15.11 dB with its peaks at least 0.58 V from either rail.
    * - 16
      - OUT rang at about 13 MHz with 0.2 to 0.4 Vpp while VDD passed 1.15 to 1.8 V with WAKE high, at tt and ss_hot; a 1 ms ramp stretched it over about 200 us.
      - costs reliability at power-up
@@ -116,15 +116,15 @@ The last two columns name the bench or test that covers each case and what its r
    * - 17
      - Mtop1 and Mtop2 had 93 mV of saturation margin at tt and went into triode under 1.8 Vpp at ss_hot. Mrepp_src was in triode at 3.0 V, and Iq spread from 604 to 873 uA.
      - costs margin (gain, THD, Iq)
-     - Rcasp 50 um, Mtop 120 um, the P-side floating devices' bodies on their sources, Mcasn 160 um, Rcasn 64 um, Mout_n in the replica's 6 um fingers (see the design notes).
+     - Mtop 120 um, the P-side floating devices' bodies on their sources, Mout_n in the replica's 6 um fingers, and cascode biases that follow the transistors (see the design notes and case 23).
      - margin bench, every corner (own rows saturation_margin and output_iq)
-     - Run with the extracted core. Least margin 103 mV (ss_hot, Msink2 under signal). Iq 33.3 to 38.0 times IREF. At the crossings with the other corner of the passives the margin is not met; see case 23.
+     - Run with the extracted core. Least margin 118 mV (ss_cold, Mtop under signal), and at least 116 mV at every crossing. Iq 33.5 to 38.3 times IREF.
    * - 18
      - Start-up was exercised only by fast ramps, whose bias follows the supply (0.003 us). Without the start-up device the tail stays off at ss_cold.
      - costs coverage of bias_settle
      - The startup bench runs 1 us, 10 us and 1 ms ramps and a dip to 1.0 V for 5 us with PWR_OK low.
      - startup bench, every corner (own rows startup_ramps, supply_dip, dip_offset)
-     - Run with the extracted core. 1 us ramps settle in 0.15 to 0.27 us, the dip in 0.07 to 0.23 us, and INP and OUT are within 14.3 mV of VMID 5 us after the supply returns.
+     - Run with the extracted core. 1 us ramps settle in 0.07 to 0.41 us, the dip in 0.05 to 0.16 us, and INP and OUT are within 3.2 mV of VMID 5 us after the supply returns.
    * - 19
      - The startup bench probed devices by their schematic names, which an extracted netlist renumbers, and any ngspice error voids the run.
      - blocks bias_settle on the extracted core
@@ -142,7 +142,7 @@ The last two columns name the bench or test that covers each case and what its r
      - costs margin of test_step
      - INP at the left edge of the core behind a VSS shield, OUT at the right edge, 564 um apart. The macro's routing carries an estimated 2 fF from OUT to INP in fbnet.
      - coupling bench (own row out_inp_coupling); teststep bench
-     - Run. Magic extracts no capacitance between OUT and INP. The 2 fF estimate moves the test step error by about +0.7 %, to 0.13 to 0.87 %.
+     - Run. Magic extracts no capacitance between OUT and INP. The 2 fF estimate moves the test step error by about +0.7 %, to 0.13 to 0.86 %.
    * - 22
      - Supply rejection was shown nowhere: VDD to OUT was -22.6 dB at 5 MHz and -15.3 dB at 1 kHz, where the VMID divider passes the supply.
      - minor
@@ -150,9 +150,14 @@ The last two columns name the bench or test that covers each case and what its r
      - psrr bench, every corner (own rows at 1 kHz, 100 kHz, 1 MHz and 5 MHz)
      - Run with the extracted core. At least 16.4 dB at 1 kHz and 34.8 dB from 100 kHz to 5 MHz.
    * - 23
-     - At the crossings with fast transistors and high (wcs) passives the resistor-set cascode biases and the sinks' degeneration leave Mcasn2 and Mcasp1 without saturation margin, and at ff, 85 C, 3.6 V the loop bench's operating point needs ngspice's transient fallback.
+     - At the crossings the resistor-set cascode biases left Msink2 45 mV (ss_hot_bcs) and Mcasn2 -33 mV (ff_cold_wcs) of saturation margin, and at ff, 85 C, 3.6 V with wcs passives the operating point needed ngspice's transient fallback.
      - costs margin at the crossings
-     - Not mended. The GN side must hold the sink's degeneration, the sink's and the cascode's saturation voltages within the output NMOS's VGS, which at ff and 85 C does not fit with wcs resistors; a cascode bias that tracks the transistors, or less degeneration, would be needed.
-     - crossings/run.sh, recorded in doc/crossings.md
-     - Listed in signoff/pending with its figures.
-
+     - Every IREF mirror's degeneration halved, the sinks and the IREF mirrors 1.5 times wider, VBN2 and VBP2 from narrow diodes with only the sinks' own drop in Rcasn, Mcasp at 240 um (see the design notes).
+     - crossings/run.sh, recorded in doc/crossings.md; margin bench, every corner
+     - Run with the extracted core. At least 116 mV at every corner and crossing, and every crossing's operating point converges.
+   * - 24
+     - After a supply dip to 1.0 V, WAKE lasts only about 1.2 us once the supply returns, and INP (62 pF) could not follow VMID back through the 4 um switches and the 5 kOhm divider: 29.6 mV at ss_hot_bcs.
+     - costs the dip_offset row at the crossings
+     - INP switches and the divider's VMID gate at 16 um, the fast divider at 2.5 kOhm a side.
+     - startup bench, every corner (own row dip_offset); crossings
+     - Run with the extracted core. At most 3.2 mV at the four corners and 5.0 mV at the crossings.

@@ -65,34 +65,34 @@ The specification's corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold 
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at 5 MHz (dB) | 14.5 to 15.5 | 15.09 | 15.06 | 15.07 | 15.11 |
+| gain at 5 MHz (dB) | 14.5 to 15.5 | 15.09 | 15.07 | 15.07 | 15.11 |
 | lower -3 dB frequency (kHz) | at most 20 | 8.24 | 6.86 | 5.63 | 11.48 |
-| upper -3 dB frequency (MHz) | at least 15 | 48.2 | 35.6 | 41.2 | 62.3 |
-| input noise at 5 MHz (nV/rtHz) | at most 5 (stretch 4) | 3.19 | 3.86 | 3.07 | 2.86 |
-| loop phase margin (deg) | at least 55 | 68.3 | 68.5 | 69.6 | 67.3 |
+| upper -3 dB frequency (MHz) | at least 15 | 48.5 | 35.8 | 41.5 | 62.8 |
+| input noise at 5 MHz (nV/rtHz) | at most 5 (stretch 4) | 3.21 | 3.89 | 3.09 | 2.88 |
+| loop phase margin (deg) | at least 55 | 67.8 | 68.1 | 69.1 | 66.7 |
 | bias settling after a 10 us ramp (us) | at most 2 | 0.003 | 0.003 | 0.003 | 0.003 |
-| bias settling after 1 us, 10 us and 1 ms ramps (us) | at most 2 (own row) | 0.257 | 0.391 | 0.407 | 0.054 |
-| bias settling after a dip to 1.0 V (us) | at most 2 (own row) | 0.073 | 0.097 | 0.168 | 0.049 |
+| bias settling after 1 us, 10 us and 1 ms ramps (us) | at most 2 (own row) | 0.256 | 0.391 | 0.408 | 0.067 |
+| bias settling after a dip to 1.0 V (us) | at most 2 (own row) | 0.078 | 0.102 | 0.163 | 0.054 |
 | INP and OUT from VMID 5 us after the dip (mV) | at most 20 (own row) | 1.8 | 2.8 | 3.2 | 0.5 |
 | OUT ringing during 10 us and 1 ms ramps (mV) | at most 20 (own row) | 0 | 0 | 0 | 0 |
-| THD at 1.8 Vpp (dBc) | at most -40 (stretch -45) | -62.3 | -58.1 | -59.9 | -65.6 |
-| supply power (mW) | at most 12, tt only | 8.35 | | | |
-| test step error, 12 mismatch samples (%) | -5 to 5 | 0.51 to 0.57 | 0.74 to 0.80 | 0.79 to 0.86 | 0.13 to 0.19 |
+| THD at 1.8 Vpp (dBc) | at most -40 (stretch -45) | -62.1 | -57.9 | -59.6 | -65.4 |
+| supply power (mW) | at most 12, tt only | 8.34 | | | |
+| test step error, 12 mismatch samples (%) | -5 to 5 | 0.51 to 0.57 | 0.74 to 0.80 | 0.79 to 0.86 | 0.13 to 0.20 |
 | echo burst gain (dB) | 14.5 to 15.5 | 15.09 | 15.06 | 15.07 | 15.11 |
 | echo gain after power-up (dB) | 14.5 to 15.5, tt only | 15.09 | | | |
 | INP and OUT from VMID after 10 us, 100 us and 1 ms ramps (mV) | at most 20 (own row) | 2.42 to 2.52 | 3.26 to 3.48 | 3.40 to 3.43 | 1.42 to 1.55 |
-| tester's sequence: step error, 12 samples (%) | -5 to 5 (own row) | -0.55 to -0.48 | -0.43 to -0.36 | -0.34 to -0.27 | -0.82 to -0.76 |
-| tester's sequence: OUT from VMID after entry / exit (mV) | at most 20 (own rows) | 4.9 / 6.4 | 5.4 / 7.4 | 4.7 / 5.9 | 5.0 / 9.4 |
-| tester's sequence: echo gain (dB), least headroom (V) | 14.5 to 15.5, at least 0.2 (own rows) | 15.08, 0.73 | 15.06, 0.58 | 15.06, 0.58 | 15.11, 0.88 |
-| least saturation margin, at rest and under 1.8 Vpp (mV) | at least 100 (own row) | 127 | 103 | 104 | 146 |
-| output quiescent current per unit of IREF | 31.5 to 42 (own row) | 36.1 | 33.9 | 33.6 | 38.5 |
+| tester's sequence: step error, 12 samples (%) | -5 to 5 (own row) | -0.55 to -0.48 | -0.43 to -0.36 | -0.34 to -0.27 | -0.82 to -0.75 |
+| tester's sequence: OUT from VMID after entry / exit (mV) | at most 20 (own rows) | 4.8 / 6.3 | 5.4 / 7.4 | 4.6 / 5.9 | 4.9 / 9.6 |
+| tester's sequence: echo gain (dB), least headroom (V) | 14.5 to 15.5, at least 0.2 (own rows) | 15.09, 0.73 | 15.06, 0.58 | 15.06, 0.58 | 15.11, 0.88 |
+| least saturation margin, at rest and under 1.8 Vpp (mV) | at least 100 (own row) | 141 | 119 | 118 | 159 |
+| output quiescent current per unit of IREF | 31.5 to 42 (own row) | 36.0 | 33.8 | 33.5 | 38.3 |
 | PSRR referred to INP at 1 kHz (dB) | at least 12 (own row) | 18.5 | 19.6 | 21.6 | 16.4 |
-| PSRR referred to INP at 100 kHz, 1 MHz, 5 MHz (dB) | at least 30 (own rows) | 65.4, 51.5, 37.6 | 64.4, 48.8, 34.8 | 64.8, 50.3, 36.4 | 66.6, 53.5, 39.8 |
+| PSRR referred to INP at 100 kHz, 1 MHz, 5 MHz (dB) | at least 30 (own rows) | 65.3, 51.5, 37.6 | 64.3, 48.8, 34.8 | 64.7, 50.3, 36.4 | 66.5, 53.5, 39.8 |
 | model gain error at 5 MHz (dB) | -0.3 to 0.3 | not built | | | |
 
-The tester's sequence figures give the worst of 12 mismatch samples. In normal mode the same TEST_IN step reaches OUT at no more than 2.0e-5 % of the test-mode step.
-Extraction raises the noise at ss_hot from 3.46 nV/rtHz on the schematic to 3.86 nV/rtHz.
-From `signoff run signoff/lna_core.toml` on the extracted core alone: bias settling 0.003 us at every corner, open-loop HD2 -53.7 dBc and HD3 -63.7 dBc at ss_hot (own rows, at most -42 and -44 dBc), and no extracted capacitance between OUT and INP (own row, at most 3 fF).
+The tester's sequence figures give the worst of 12 mismatch samples. In normal mode the same TEST_IN step reaches OUT at no more than 1.9e-5 % of the test-mode step.
+Extraction raises the noise at ss_hot from 3.50 nV/rtHz on the schematic to 3.89 nV/rtHz.
+From `signoff run signoff/lna_core.toml` on the extracted core alone: bias settling 0.003 us at every corner, open-loop HD2 -54.1 dBc and HD3 -63.9 dBc at ss_hot (own rows, at most -42 and -44 dBc), and no extracted capacitance between OUT and INP (own row, at most 3 fF).
 The crossings of the specification's ranges are in doc/crossings.md. The Verilog-A model and the datasheet are not built yet, and `signoff/pending` lists them.
 
 ## Layout
@@ -129,7 +129,7 @@ The startup and margin benches are Tcl commands that find each device of the cor
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| both nulling resistors shorted, in comp's schematic and in the layout | tests/faults/short_nulling_resistors.patch | phase_margin: 53.8 deg at ff_cold, the only corner under 55 deg |
+| both nulling resistors shorted, in comp's schematic and in the layout | tests/faults/short_nulling_resistors.patch | phase_margin: 53.3 deg at ff_cold, and one more corner under 55 deg |
 | the first stage's via loop stops one column short | tests/faults/layout_slip.patch | lvs of signoff/lna_core.toml |
 
 | Bench | Figures | Run |
