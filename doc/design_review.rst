@@ -140,7 +140,7 @@ The last two columns name the bench or test that covers each case and what its r
    * - 21
      - At wafer test INP floats on 1 pF behind Rbias, so each fF from OUT to INP adds about 0.33 % of test-step error.
      - costs margin of test_step
-     - INP at the left edge of the core behind a VSS shield, OUT at the right edge, 564 um apart. The macro's routing carries an estimated 2 fF from OUT to INP in fbnet.
+     - INP at the left edge of the core behind a VSS shield, OUT at the right edge, 613 um apart. The macro's routing carries an estimated 2 fF from OUT to INP in fbnet.
      - coupling bench (own row out_inp_coupling); teststep bench
      - Run. Magic extracts no capacitance between OUT and INP. The 2 fF estimate moves the test step error by about +0.7 %, to 0.13 to 0.86 %.
    * - 22

@@ -99,7 +99,7 @@ The crossings of the specification's ranges are in doc/crossings.md. The Verilog
 
 ![lna_core](doc/lna_core.png)
 
-lna_core is 563.7 x 131.2 um (73,977 um2), drawn by one Magic Tcl script from the kit's device generators with every wire placed by its coordinates.
+lna_core is 613.1 x 125.6 um (77,003 um2 by signoff's area figure), drawn by one Magic Tcl script from the kit's device generators with every wire placed by its coordinates.
 The input pair's eight quarters form a common-centroid array (ABBA over BAAB) with a dummy at each row end, on an n-well tied to the tail, and INP reaches it along a VSS-shielded track from the left edge.
 The folding sinks, the cascodes and the top mirror are interdigitated in pairs. comp's eight units form one array beside the output pair, with OUT leaving at the right edge.
 The bias generator sits in a strip below on its own VDDB pin.
