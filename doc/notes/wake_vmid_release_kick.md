@@ -10,3 +10,5 @@ Between the two rail switches opening, the half of the divider still connected p
 ## Fix
 The divider reaches VMID through a transmission gate of its own, which opens before the rail switches.
 The VMID step on release is now under 1 mV at every corner of the wake block bench.
+
+The wider INP switches and fast divider of the dip fix (dip_inp_settling.md) raised the kick to about 3.5 mV (ramp bench, ss_hot, 1 ms ramp, extracted core), which sets the precharge_ramp figure of 3.48 mV against 20 mV.
