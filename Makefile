@@ -7,14 +7,15 @@ LAYOUT := build/layout/lna_core.gds
 EXTRACTED := build/extracted/lna_core.merged.spice
 CELLS := ota_fc ota_ab comp bias fbnet testsw vmid wake
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := ac noise loop startup margin thd power teststep echo powerup ramp mode psrr
+BENCHES := ac noise loop startup margin thd power teststep echo powerup ramp mode psrr model
+MODEL := build/model/lna_ota.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout extract characterise test tcltest signoff clean
+.PHONY: all netlist layout extract model characterise test tcltest signoff clean
 .DELETE_ON_ERROR:
 
-all: netlist layout extract characterise
+all: netlist layout extract model characterise
 
 netlist: $(NETLISTS)
 
@@ -35,6 +36,13 @@ $(EXTRACTED): $(LAYOUT) $(NETLISTS) spice/lna_core.spice scripts/merge_fingers.t
 	cp build/extracted/lna_core.spice build/magic_extract/lna_core.spice
 	tclsh scripts/merge_fingers.tcl build/magic_extract/lna_core.spice $@
 
+# the Verilog-A model; generic code, because OpenVAF tunes for the build machine's CPU otherwise
+model: $(MODEL)
+
+$(MODEL): model/lna_ota.va
+	@mkdir -p build/model
+	openvaf --target_cpu generic $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
 # generated from the layout by layout/render.py
 doc/lna_core.png: $(LAYOUT) layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
@@ -46,7 +54,7 @@ build/netlist/%.spice: xschem/%.sch
 		-o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
-characterise: netlist layout extract
+characterise: netlist layout extract model
 	@rm -f build/characterise.log
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/cowrie_echo.toml $$bench --corner tt | tee -a build/characterise.log || exit 1; \
@@ -56,7 +64,7 @@ characterise: netlist layout extract
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist layout extract
+signoff: netlist layout extract model
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: tcltest signoff

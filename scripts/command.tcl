@@ -22,8 +22,9 @@ proc seconds {text} {
     error "not a time: $text"
 }
 
-# the macro around the core, with 0 V probes in the core's two supply pins
-proc deck {title sources control} {
+# the macro around the core, with 0 V probes in the core's two supply pins;
+# core replaces the core's instance line, for a model in its place
+proc deck {title sources control {core "xcore vdd_amp vdd_bias 0 inp inn out iref rdy lna_core"}} {
     global root netlist_files
     set lines [list $title]
     lappend lines ".include $::env(SIGNOFF_HEADER)"
@@ -34,9 +35,7 @@ proc deck {title sources control} {
     lappend lines {*}$sources
     lappend lines {
 vprobe_amp vdd vdd_amp dc 0
-vprobe_bias vdd vdd_bias dc 0
-xcore vdd_amp vdd_bias 0 inp inn out iref rdy lna_core
-xfb inp inn out vmid 0 fbnet
+vprobe_bias vdd vdd_bias dc 0} $core {xfb inp inn out vmid 0 fbnet
 xtest vdd 0 test_in test_en inn wake vmid testsw
 xmid vdd 0 vmid vmid
 xwake vdd 0 rdy pwr_ok inp inn out vmid wake test_en wake

@@ -159,7 +159,8 @@ proc measure::bin_power {samples index} {
     return [expr {$re * $re + $im * $im}]
 }
 
-proc measure::harmonics {times values f0 {highest 5}} {
+# mean removed and Hann window applied; returns the samples and the number of periods
+proc measure::coherent {times values f0 highest} {
     variable pi
     set count [llength $times]
     if {$count < 64 || $count != [llength $values]} {
@@ -196,7 +197,11 @@ proc measure::harmonics {times values f0 {highest 5}} {
         lappend samples [expr {($v - $mean) * 0.5 * (1.0 - cos(2.0 * $pi * $k / $count))}]
         incr k
     }
+    return [list $samples $periods]
+}
 
+proc measure::harmonics {times values f0 {highest 5}} {
+    lassign [coherent $times $values $f0 $highest] samples periods
     set powers {}
     for {set h 1} {$h <= $highest} {incr h} {
         set centre [expr {$h * $periods}]
@@ -207,6 +212,29 @@ proc measure::harmonics {times values f0 {highest 5}} {
         lappend powers $power
     }
     return $powers
+}
+
+# complex amplitude {re im} of each harmonic, as v = re cos(wt) - im sin(wt);
+# the Hann window halves the centre bin of a coherent tone
+proc measure::phasors {times values f0 {highest 3}} {
+    variable pi
+    lassign [coherent $times $values $f0 $highest] samples periods
+    set count [llength $samples]
+    set result {}
+    for {set h 1} {$h <= $highest} {incr h} {
+        set index [expr {$h * $periods}]
+        set re 0.0
+        set im 0.0
+        set k 0
+        foreach x $samples {
+            set angle [expr {2.0 * $pi * $index * $k / $count}]
+            set re [expr {$re + $x * cos($angle)}]
+            set im [expr {$im - $x * sin($angle)}]
+            incr k
+        }
+        lappend result [list [expr {4.0 * $re / $count}] [expr {4.0 * $im / $count}]]
+    }
+    return $result
 }
 
 proc measure::distortion {times values f0 {highest 5}} {
