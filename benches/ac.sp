@@ -28,6 +28,10 @@ let f_low_khz = f_low / 1e3
 let f_high_mhz = f_high / 1e6
 echo f_low_khz = $&f_low_khz
 echo f_high_mhz = $&f_high_mhz
+
+let phase = cph(v(out) / v(inp)) * 180 / pi
+set wr_singlescale
+wrdata ac.dat gain phase
 rusage time
 .endc
 .end

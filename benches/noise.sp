@@ -23,6 +23,17 @@ setplot noise1
 let vn = onoise_spectrum / ac1.gain_5mhz
 let vn_5mhz_nv = vn * 1e9
 echo vn_5mhz_nv = $&vn_5mhz_nv
+
+* density curves, after the figure so that it keeps the plots ac1 and noise1
+ac dec 20 1e5 30e6
+let gain_inp = mag(v(out) / v(inp))
+let gain_source = mag(v(out) / v(drive))
+noise v(out) vdrive dec 20 1e5 30e6
+setplot noise2
+let vn_inp = onoise_spectrum / ac2.gain_inp
+let vn_source = onoise_spectrum / ac2.gain_source
+set wr_singlescale
+wrdata noise.dat vn_inp vn_source
 rusage time
 .endc
 .end

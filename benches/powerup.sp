@@ -23,7 +23,7 @@ xdut inp out test_in test_en iref pwr_ok vdd 0 cowrie_echo
 cload out 0 5p
 
 .control
-save v(inp) v(out) v(xdut.vmid) v(xdut.wake) v(test_en)
+save v(vdd) v(inp) v(out) v(xdut.vmid) v(xdut.wake) v(test_en)
 op
 echo opcheck vmid $&v(xdut.vmid)
 echo opcheck inp $&v(inp)
@@ -40,6 +40,8 @@ meas tran out_pp pp v(out) from=19.2u to=20u
 meas tran inp_pp pp v(inp) from=19.2u to=20u
 let gain_db = 20 * log10(out_pp / inp_pp)
 echo gain_db = $&gain_db
+set wr_singlescale
+wrdata powerup.dat v(vdd) v(xdut.wake) v(test_en) v(out) v(xdut.vmid)
 rusage time
 .endc
 .end
