@@ -71,3 +71,19 @@ test: tcltest signoff
 
 clean:
 	rm -rf build
+
+# datasheet plots from the project's own runs
+DATASHEET_BENCHES := ac noise loop teststep psrr
+DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
+THD_TABLE := build/longrun/thd.csv
+
+# --samples 0 runs teststep without its mismatch samples, so that every plot shows the nominal design
+.PHONY: datasheet
+datasheet: $(NETLISTS) $(EXTRACTED) doc/lna_core.png
+	@test -r $(THD_TABLE) || { echo "datasheet: no $(THD_TABLE); the THD plots need the Verilog-A model's long THD run"; exit 1; }
+	@for bench in $(DATASHEET_BENCHES); do \
+		signoff sim signoff/cowrie_echo.toml $$bench --corner $(DATASHEET_CORNERS) --samples 0 \
+			--out build/datasheet/$$bench -j 2 || exit 1; \
+	done
+	signoff sim signoff/cowrie_echo.toml powerup --corner tt --out build/datasheet/powerup -j 2
+	tclsh scripts/plots.tcl build/datasheet $(THD_TABLE) doc/plots
