@@ -43,6 +43,21 @@ $(MODEL): model/lna_ota.va
 	@mkdir -p build/model
 	openvaf --target_cpu generic $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
+# the model fitted at the four corners, outside CI; each corner's card lands in build/model/CORNER.inc
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+FITS := $(MODEL_CORNERS:%=build/model/%.inc)
+
+.PHONY: model-fit
+model-fit: $(FITS)
+
+$(FITS) &: $(MODEL) $(NETLISTS) $(EXTRACTED) scripts/model.tcl scripts/fit.tcl
+	rm -rf build/model/fit
+	signoff sim signoff/cowrie_echo.toml model --out build/model/fit -j 4 > build/model/fit.log || { cat build/model/fit.log; exit 1; }
+	@cat build/model/fit.log
+	@for corner in $(MODEL_CORNERS); do \
+		cp build/model/fit/spec/model/$$corner/fit.inc build/model/$$corner.inc || exit 1; \
+	done
+
 # generated from the layout by layout/render.py
 doc/lna_core.png: $(LAYOUT) layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
