@@ -5,6 +5,11 @@ namespace eval fit {
     variable pi [expr {acos(-1.0)}]
 }
 
+# a finite number: Tcl takes nan and inf for doubles
+proc fit::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {$value * 0.0 == 0.0}} same] && $same}]
+}
+
 proc fit::magnitude {value} {
     return [expr {hypot(0.0 + [lindex $value 0], 0.0 + [lindex $value 1])}]
 }
@@ -207,8 +212,8 @@ proc fit::response {data {iterations 200}} {
         error "response fit needs at least eight frequencies"
     }
     foreach {freq value} $data {
-        if {![string is double -strict $freq] || $freq <= 0.0 || [llength $value] != 2
-                || ![string is double -strict [lindex $value 0]] || ![string is double -strict [lindex $value 1]]} {
+        if {![finite $freq] || $freq <= 0.0 || [llength $value] != 2
+                || ![finite [lindex $value 0]] || ![finite [lindex $value 1]]} {
             error "response data garbled at '$freq $value'"
         }
         if {[magnitude $value] == 0.0} {
@@ -273,7 +278,7 @@ proc fit::noise_floor {freqs densities f_low f_high} {
     set n 0
     set scale 0.0
     foreach freq $freqs density $densities {
-        if {![string is double -strict $freq] || ![string is double -strict $density] || $freq <= 0.0 || $density < 0.0} {
+        if {![finite $freq] || ![finite $density] || $freq <= 0.0 || $density < 0.0} {
             error "noise data garbled at '$freq $density'"
         }
         if {$freq >= $f_low && $freq <= $f_high} {
@@ -362,7 +367,7 @@ proc fit::polynomial {phasors {base {}}} {
         error "need the first three harmonics"
     }
     foreach value [concat $phasors $base] {
-        if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]] || ![string is double -strict [lindex $value 1]]} {
+        if {[llength $value] != 2 || ![finite [lindex $value 0]] || ![finite [lindex $value 1]]} {
             error "harmonic garbled: '$value'"
         }
     }
