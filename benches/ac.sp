@@ -15,6 +15,8 @@ op
 echo opcheck vmid $&v(xdut.vmid)
 echo opcheck inp $&v(inp)
 echo opcheck out $&v(out)
+let out_offset_mv = (v(out) - v(xdut.vmid)) * 1e3
+echo out_offset_mv = $&out_offset_mv
 
 ac dec 40 100 1g
 let gain = vdb(out) - vdb(inp)

@@ -23,6 +23,8 @@ setplot noise1
 let vn = onoise_spectrum / ac1.gain_5mhz
 let vn_5mhz_nv = vn * 1e9
 echo vn_5mhz_nv = $&vn_5mhz_nv
+let vn_source_5mhz_nv = onoise_spectrum / mag(ac1.v(out) / ac1.v(drive)) * 1e9
+echo vn_source_5mhz_nv = $&vn_source_5mhz_nv
 
 * density curves, after the figure so that it keeps the plots ac1 and noise1
 ac dec 20 1e5 30e6
