@@ -40,6 +40,12 @@ meas tran out_pp pp v(out) from=19.2u to=20u
 meas tran inp_pp pp v(inp) from=19.2u to=20u
 let gain_db = 20 * log10(out_pp / inp_pp)
 echo gain_db = $&gain_db
+
+* WAKE falls after PWR_OK rises at 10 us
+let wake_share = v(xdut.wake) / (v(vdd) + 1e-6)
+meas tran wake_fall when wake_share=0.5 fall=last
+let wake_release_us = (wake_fall - 10.005e-6) * 1e6
+echo wake_release_us = $&wake_release_us
 set wr_singlescale
 wrdata powerup.dat v(vdd) v(xdut.wake) v(test_en) v(out) v(xdut.vmid)
 rusage time
