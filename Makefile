@@ -92,13 +92,19 @@ DATASHEET_BENCHES := ac noise loop teststep psrr
 DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
 THD_TABLE := build/longrun/thd.csv
 
-# --samples 0 runs teststep without its mismatch samples, so that every plot shows the nominal design
+# --samples 0 runs teststep without its mismatch samples, so that every plot shows the nominal design;
+# the tables come from the last make signoff, which must have run on the same tree
 .PHONY: datasheet
-datasheet: $(NETLISTS) $(EXTRACTED) doc/lna_core.png
+datasheet: $(NETLISTS) $(EXTRACTED) $(MODEL) doc/lna_core.png
 	@test -r $(THD_TABLE) || { echo "datasheet: no $(THD_TABLE); the THD plots need the Verilog-A model's long THD run"; exit 1; }
+	@for config in cowrie_echo lna_core; do \
+		test -r build/signoff/$$config/spec/values.csv || { echo "datasheet: no signoff run of $$config; run make signoff first"; exit 1; }; \
+	done
 	@for bench in $(DATASHEET_BENCHES); do \
 		signoff sim signoff/cowrie_echo.toml $$bench --corner $(DATASHEET_CORNERS) --samples 0 \
-			--out build/datasheet/$$bench -j 2 || exit 1; \
+			--out build/datasheet/$$bench -j 4 || exit 1; \
 	done
-	signoff sim signoff/cowrie_echo.toml powerup --corner tt --out build/datasheet/powerup -j 2
+	signoff sim signoff/cowrie_echo.toml powerup --corner tt --out build/datasheet/powerup -j 4
+	signoff sim signoff/cowrie_echo.toml ac --corner $(DATASHEET_CORNERS) --samples 12 --out build/datasheet/offset -j 4
 	tclsh scripts/plots.tcl build/datasheet $(THD_TABLE) doc/plots
+	tclsh scripts/datasheet.tcl doc/datasheet.in doc/datasheet.md $$(git rev-parse --short HEAD)

@@ -11,7 +11,7 @@ proc printed {folder} {
         if {![file exists $path]} {
             continue
         }
-        foreach {- name value} [regexp -all -line -inline {^\s*(\w+) = (\S+)\s*$} [measure::read_file $path]] {
+        foreach {- name value} [regexp -all -line -inline {^\s*(\w+)\s*=\s*(\S+)\s*$} [measure::read_file $path]] {
             if {[string is double -strict $value]} {
                 dict lappend figures $name [expr {double($value)}]
             }
@@ -56,12 +56,12 @@ proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
 }
 
+# three significant digits, whole numbers from 1000 up
 proc number {value} {
-    if {$value == 0.0} {
-        return 0
+    if {abs($value) >= 1000.0} {
+        return [format "%.0f" $value]
     }
-    set digits [expr {max(0, 2 - int(floor(log10(abs($value)))))}]
-    return [format "%.${digits}f" $value]
+    return [format "%.3g" $value]
 }
 
 # min and max over the four corners (and seeds), typical at tt (mean of its seeds)
@@ -108,11 +108,41 @@ proc offset_table {runs} {
     return $lines
 }
 
-proc expand {line} {
+proc runs {config} {
     global root
-    set runs(cowrie_echo) [file join $root build signoff cowrie_echo]
-    set runs(lna_core) [file join $root build signoff lna_core]
-    set runs(offset) [file join $root build datasheet offset]
+    switch -- $config {
+        cowrie_echo - lna_core {
+            return [file join $root build signoff $config]
+        }
+        offset {
+            return [file join $root build datasheet offset]
+        }
+    }
+    error "unknown run set '$config'"
+}
+
+# {{config/bench/figure/corner}} in running text: the figure's mean at that corner,
+# or its least or greatest value over every corner and seed for min or max
+proc inline {line} {
+    while {[regexp {\{\{(\w+)/(\w+)/(\w+)/(\w+)\}\}} $line token config bench name corner]} {
+        set values [collect [runs $config] $bench $name]
+        set all [concat {*}[dict values $values]]
+        if {$corner in {min max}} {
+            set value [tcl::mathfunc::$corner {*}$all]
+        } elseif {[dict exists $values $corner]} {
+            set value [mean [dict get $values $corner]]
+        } else {
+            error "no corner $corner for $token"
+        }
+        set line [string map [list $token [number $value]] $line]
+    }
+    return $line
+}
+
+proc expand {line} {
+    foreach config {cowrie_echo lna_core offset} {
+        set runs($config) [runs $config]
+    }
     set words [lrange $line 1 end]
     switch -- [lindex $line 0] {
         @figure {
@@ -132,8 +162,7 @@ proc expand {line} {
     }
 }
 
-lassign $argv template output commit
-if {[catch {
+proc main {template output commit} {
     if {$commit eq ""} {
         error "usage: datasheet.tcl TEMPLATE OUTPUT COMMIT"
     }
@@ -142,15 +171,21 @@ if {[catch {
         if {[string match @* $line]} {
             lappend lines {*}[expand $line]
         } else {
-            lappend lines [string map [list @commit@ $commit] $line]
+            lappend lines [inline [string map [list @commit@ $commit] $line]]
         }
     }
     set channel [open $output.new w]
     puts -nonewline $channel [join $lines \n]
     close $channel
     file rename -force $output.new $output
-} message]} {
-    puts stderr "datasheet: $message"
-    file delete -force $output.new
-    exit 1
+}
+
+# run as a script; tests source it for its procedures
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    lassign $argv template output commit
+    if {[catch {main $template $output $commit} message]} {
+        puts stderr "datasheet: $message"
+        file delete -force $output.new
+        exit 1
+    }
 }

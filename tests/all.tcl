@@ -10,6 +10,20 @@ proc tcltest::cleanupTestsHook {} {
     set ::passed $numTests(Passed)
     set ::failed $numTests(Failed)
 }
+# tcltest reports a test file that fails to load but counts it nowhere
+set broken {}
+rename ::source ::source_file
+proc ::source {args} {
+    if {[catch {uplevel 1 [list ::source_file {*}$args]} result options]} {
+        lappend ::broken [lindex $args end]
+        return -options $options $result
+    }
+    return $result
+}
+
 tcltest::runAllTests
 puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+if {[llength $broken]} {
+    puts "test files that did not load: [lsort -unique $broken]"
+}
+exit [expr {$failed > 0 || [llength $broken] > 0}]
