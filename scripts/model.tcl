@@ -28,13 +28,13 @@ proc openloop {title core control} {
     lappend lines ".include [file join $root benches parts.spice]"
     lappend lines {*}[fit_include]
     lappend lines {
-.param amplitude=1m
+.param amplitude=1m common=0 common_phase=0
 xsupply vdd 0 supply ramped=0
 xiref iref 0 iref_source ramped=0
 xmid vdd 0 vmid vmid
 xfb inp_load inn_load out vmid 0 fbnet
 cload out 0 5p
-vcenter center 0 dc {vdd/2}
+vcenter center 0 dc {vdd/2} sin({vdd/2} {common} 5e6 0 0 {common_phase})
 vdrive drive center dc 0 ac 1 sin(0 {amplitude} 5e6 0)
 rdrive drive inp_pin 50 noisy=0
 vprobe_inp inp_pin inp dc 0
@@ -42,28 +42,27 @@ vprobe_inn inn_pin inn dc 0
 rservo out inn_pin 1.6meg noisy=0
 rzero inn_pin servo 1.6k noisy=0
 cservo servo servo_drive 1n
-vservo servo_drive 0 dc 0 ac 0} $core
+vservo servo_drive 0 dc 0 ac 0 sin(0 {common} 5e6 0 0 {common_phase})} $core
     lappend lines .control "save v(inp) v(inn) v(out) v(vmid) i(vprobe_inp) i(vprobe_inn)" op \
         {echo opcheck vmid $&v(vmid)} {echo opcheck inp $&v(inp)} {echo opcheck out $&v(out)}
     lappend lines {*}$control "rusage time" .endc .end
     return [join $lines \n]
 }
 
-# drive for 0.9 V peak at OUT, then 92 periods for the servo to settle and 8 coherent ones
-set distortion_control {
-    "ac lin 1 5e6 5e6"
-    "let source_peak = 0.9 / mag(v(out))"
-    "alterparam amplitude = $&source_peak"
-    reset
-    "save v(out)"
-    "tran 0.25n 20u 18.4u 0.25n"
-    "linearize v(out)"
-    "wrdata distortion.dat v(out)"
-}
-
-proc distortion {name core} {
-    global distortion_control
-    set log [simulate $name [openloop "model $name" $core $distortion_control]]
+# drive for 0.9 V peak at OUT, then 92 periods for the servo to settle and 8 coherent ones;
+# both inputs also carry the common-mode swing that the closed loop puts on them (OUT over the
+# closed-loop gain), because the input pair's response to it is much of the closed loop's HD2
+proc distortion {name core gain} {
+    lassign $gain magnitude phase
+    set control [list "ac lin 1 5e6 5e6" \
+        "let source_peak = 0.9 / mag(v(out))" \
+        "let common = 0.9 / $magnitude" \
+        "let common_phase = 180 / pi * ph(v(out)) - $phase" \
+        {alterparam amplitude = $&source_peak} \
+        {alterparam common = $&common} \
+        {alterparam common_phase = $&common_phase} \
+        reset "save v(out)" "tran 0.25n 20u 18.4u 0.25n" "linearize v(out)" "wrdata distortion.dat v(out)"]
+    set log [simulate $name [openloop "model $name" $core $control]]
     measure::opcheck $log
     set rows [table distortion.dat 2]
     set times [measure::column $rows 0]
@@ -130,7 +129,9 @@ set closed_control {
     {echo supply iref $&v(iref)}
     "ac lin 1 5e6 5e6"
     "let gain = vdb(out) - vdb(inp)"
+    "let phase = 180 / pi * (ph(v(out)) - ph(v(inp)))"
     {echo closed gain $&gain}
+    {echo closed phase $&phase}
     "let source_peak = 0.9 / mag(v(out))"
     "alterparam amplitude = $&source_peak"
     reset
@@ -150,7 +151,7 @@ proc closed {name core} {
     foreach {- group name value} [regexp -all -line -inline {^\s*(supply|closed)\s+(\S+)\s+(\S+)\s*$} $log] {
         dict set result $name [measure::number $value "$group $name"]
     }
-    foreach name {gain echo} {
+    foreach name {gain phase echo} {
         if {![dict exists $result $name]} {
             error "$name not printed in $name.log"
         }
@@ -276,9 +277,10 @@ if {[catch {
     load_core
 
     set params [small_signal]
-    lassign [distortion distortion_core $transistors] core_phasors core_distortion
     set core_step [step step_core $transistors]
     set core_closed [closed closed_core $transistors]
+    set gain [list [expr {pow(10.0, [dict get $core_closed gain] / 20.0)}] [dict get $core_closed phase]]
+    lassign [distortion distortion_core $transistors $gain] core_phasors core_distortion
 
     dict set params head_high [expr {max(0.0, [dict get $core_step high])}]
     dict set params head_low [expr {max(0.0, [dict get $core_step low])}]
@@ -291,11 +293,11 @@ if {[catch {
 
     # the tanh of the first stage makes some third harmonic of its own
     write_fit $params
-    lassign [distortion distortion_base $model] base_phasors
+    lassign [distortion distortion_base $model $gain] base_phasors
     set params [dict merge $params [fit::polynomial $core_phasors $base_phasors]]
     write_fit $params
 
-    lassign [distortion distortion_model $model] - model_distortion
+    lassign [distortion distortion_model $model $gain] - model_distortion
     set model_closed [closed closed_model $model]
 
     lassign [list [dict get $params a0] [dict get $params f1] [dict get $params f2] [dict get $params tz]] a0 f1 f2 tz
