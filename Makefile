@@ -58,6 +58,22 @@ $(FITS) &: $(MODEL) $(NETLISTS) $(EXTRACTED) scripts/model.tcl scripts/fit.tcl
 		cp build/model/fit/spec/model/$$corner/fit.inc build/model/$$corner.inc || exit 1; \
 	done
 
+# long runs on the fitted model, outside CI; each keeps three ngspice runs going, so run one at a time
+LONGRUN_INPUTS := $(FITS) $(NETLISTS) benches/parts.spice scripts/longrun.tcl scripts/measure.tcl
+
+.PHONY: longrun longrun-thd longrun-echo longrun-check
+longrun: $(LONGRUN_INPUTS) $(EXTRACTED)
+	tclsh scripts/longrun.tcl thd echo check doc
+
+longrun-thd: $(LONGRUN_INPUTS)
+	tclsh scripts/longrun.tcl thd
+
+longrun-echo: $(LONGRUN_INPUTS)
+	tclsh scripts/longrun.tcl echo
+
+longrun-check: $(LONGRUN_INPUTS) $(EXTRACTED)
+	tclsh scripts/longrun.tcl check
+
 # generated from the layout by layout/render.py
 doc/lna_core.png: $(LAYOUT) layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
