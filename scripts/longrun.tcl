@@ -892,10 +892,12 @@ proc longrun::document {path} {
         "The point at 5 MHz and 1.8 Vpp at tt is run twice in the same deck, once with the model and once with the extracted lna_core (build/extracted/lna_core.merged.spice), at the same time and each on one thread." \
         "CPU time is that of the whole ngspice run, from the operating point to the end of the record." "" {*}[table \
         {"Core" "THD (dBc)" "HD2 (dBc)" "HD3 (dBc)" "OUT swing (Vpp)" "CPU time (s)" "Wall time (s)" "From"} $rows]
+    set extracted_thd [dict get [pick $check core extracted] thd_dbc]
+    lappend lines "" [format "The model's THD is %.2f dB %s that of the extracted core at this point." \
+        [expr {abs($model_thd - $extracted_thd)}] [expr {$model_thd <= $extracted_thd ? "below" : "above"}]]
     if {abs($model_thd - $table_thd) > 0.01} {
         lappend misses "The spot check's model THD of $model_thd dBc differs from the distortion table's $table_thd dBc at the same point (model)."
     }
-    set extracted_thd [dict get [pick $check core extracted] thd_dbc]
     if {$extracted_thd > $thd_limit} {
         lappend misses "THD of the extracted core at tt, 5 MHz and 1.8 Vpp is $extracted_thd dBc, above the [format %g $thd_limit] dBc limit (extracted transistors)."
     }

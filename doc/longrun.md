@@ -178,6 +178,8 @@ CPU time is that of the whole ngspice run, from the operating point to the end o
 | Verilog-A model of lna_core | -65.85 | -66.46 | -74.63 | 1.8013 | 35.36 | 35.38 | model |
 | extracted lna_core | -62.10 | -62.36 | -74.64 | 1.8015 | 66.82 | 66.85 | extracted transistors |
 
+The model's THD is 3.75 dB below that of the extracted core at this point.
+
 ## Misses
 
 - THD at tt, 15 MHz and 1.8 Vpp is -38.06 dBc, above -40 dBc, where the specification sets no limit (model).
