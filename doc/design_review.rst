@@ -4,7 +4,8 @@ Design review
 The plan was checked against the specification before design by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the power-up sequence and the CPU time of the longest run).
 Cases 1 to 11 come from that check, and the plan already carried their fixes when design began.
 Cases 12 to 14 were raised later from the plan and the specification, without simulation, and each was then run on the shortest bench that shows it where the part exists.
-Cases 15 to 23 come from reading the schematic's waveforms and operating points, with held-out benches, and from the crossings of the specification's ranges.
+Cases 15 to 24 come from reading the schematic's waveforms and operating points, with held-out benches, and from the crossings of the specification's ranges.
+Cases 25 to 27 come from the model, its fit and its long runs, and from the datasheet's overload figure.
 The last two columns name the bench or test that covers each case and what its run gave.
 
 .. list-table::
@@ -50,9 +51,9 @@ The last two columns name the bench or test that covers each case and what its r
    * - 6
      - A halved input tail raises the noise only to about 4.3 nV/rtHz and the model refits to it, so the planted fault fails no row.
      - blocks the fault check
-     - The model bench prints its fitted noise density against a goal 10 % above the design value.
-     - model bench
-     - Not built. The model and its fault are on the pending list.
+     - The model bench prints its fitted white noise floor vn_fit_nv, held by an own row and a goal 10 % above its worst corner (4.17 nV/rtHz against 3.79 at ss_hot). The halved tail is a planted fault, patched in ota_fc's schematic and in the layout script.
+     - model bench, every corner (own row model_noise_floor, goal); fault tests/faults/halved_tail.patch
+     - @R6
    * - 7
      - A shunt that tied TC to VMID in normal mode moved VMID by 26 mV for a 100 mV TEST_IN step, and OUT by about 3 mV.
      - minor
@@ -62,9 +63,9 @@ The last two columns name the bench or test that covers each case and what its r
    * - 8
      - A Verilog-A OTA without input capacitance reads 0.06 to 0.10 dB low with the same feedback network.
      - costs model margin
-     - The model carries an input capacitance at each input.
-     - model bench
-     - Not built. The model is on the pending list.
+     - The model carries a capacitance from each input to VSS and one between the inputs, fitted from two admittance runs of the core.
+     - model bench, every corner (row model_agreement)
+     - @R8
    * - 9
      - The output pole was budgeted at tt. At ff_cold the crossover rises more than the output pole, so the margin rests on the nulling resistor.
      - costs phase margin
@@ -161,3 +162,21 @@ The last two columns name the bench or test that covers each case and what its r
      - INP switches and the divider's VMID gate at 16 um, the fast divider at 2.5 kOhm a side.
      - startup bench, every corner (own row dip_offset); crossings
      - Run with the extracted core. At most 3.2 mV at the four corners and 5.0 mV at the crossings.
+   * - 25
+     - Overload was shown nowhere, though a transmit pulse or a near-field echo drives the input far beyond full scale.
+     - costs coverage
+     - An overload bench: a 12-cycle burst 10 times full scale, then a full-scale echo 3 us after it.
+     - overload bench, every corner (own rows overload_recovery, overload_echo, overload_baseline)
+     - @R25
+   * - 26
+     - The model's distortion terms came from an open-loop run whose inputs carried almost no common-mode swing. In the closed loop both inputs swing with INP, and the input pair's response to that swing raises HD2, so the model read THD 3.75 dB better than the transistors at 5 MHz, 1.8 Vpp and tt, and 7 dB better at 15 MHz at ss_hot.
+     - costs the model's accuracy on distortion
+     - The open-loop distortion run also drives both inputs with the closed loop's common-mode swing (OUT over the closed-loop gain, in phase with OUT).
+     - model bench (hd2_core_dbc against hd2_model_dbc); make longrun-check, recorded in doc/longrun.md
+     - @R26
+   * - 27
+     - The first model fits failed in four ways: a step through the transducer never slewed, the first stage wound up in overload, the response fit followed a doublet below 1 kHz, and the cubic term counted the tanh's own third harmonic twice (see the design notes).
+     - blocks model_agreement and the long runs
+     - A step at INP through 10 nF into both rails, an anti-windup clamp of fixed weight, a fit from 1 kHz to 200 MHz, and distortion terms fitted on top of the model's own harmonics.
+     - model bench, every corner
+     - @R27

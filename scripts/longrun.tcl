@@ -34,7 +34,10 @@ namespace eval longrun {
     variable thd_columns {corner freq_mhz vpp thd_dbc}
     variable harmonic_columns {corner freq_mhz vpp hd2_dbc hd3_dbc out_vpp source_mv cpu_s}
     variable echo_columns {corner burst source_mv inp_mvpp out_mvpp gain_db small_gain_db error_db baseline_mv}
-    variable check_columns {core thd_dbc hd2_dbc hd3_dbc out_vpp cpu_s wall_s}
+    variable check_columns {corner freq_mhz core thd_dbc hd2_dbc hd3_dbc out_vpp cpu_s wall_s}
+    # points run on both the model and the transistors, and the gap between them that counts as a miss
+    variable check_points {{tt 5} {ss_hot 15}}
+    variable check_gap_db 3.0
     variable stamp_fields {commit date wall_s cpu_s}
     variable text_columns {corner core commit date}
 }
@@ -139,42 +142,7 @@ proc longrun::write_csv {path columns rows} {
 # rows as dicts; every column but the named text ones must hold a finite number
 proc longrun::read_csv {path columns} {
     variable text_columns
-    if {![file readable $path]} {
-        error "no table $path"
-    }
-    set lines [split [string trim [measure::read_file $path]] \n]
-    set header [string trim [lindex $lines 0]]
-    if {$header ne [join $columns ,]} {
-        error "$path: header is '$header', expected [join $columns ,]"
-    }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $columns]} {
-            error "$path: expected [llength $columns] fields: $line"
-        }
-        set row {}
-        foreach column $columns field $fields {
-            set field [string trim $field]
-            if {$column ni $text_columns} {
-                if {![string is double -strict $field] || [catch {expr {abs($field) < 1e300}} finite] || !$finite} {
-                    error "$path: $column is not a number: $line"
-                }
-            } elseif {$field eq ""} {
-                error "$path: empty $column: $line"
-            }
-            dict set row $column $field
-        }
-        lappend rows $row
-    }
-    if {![llength $rows]} {
-        error "$path: no rows"
-    }
-    return $rows
+    return [measure::read_csv $path $columns $text_columns]
 }
 
 # a wrdata table that names its run when it fails
@@ -696,14 +664,19 @@ proc longrun::echo_part {} {
 proc longrun::check_part {} {
     variable output
     variable check_columns
+    variable check_points
     set folder [file join $output check]
     foreach file {check.csv check.stamp} {
         file delete [file join $output $file]
     }
 
     set jobs {}
-    foreach core {model extracted} {
-        lappend jobs [dict create name check_$core folder [file join $folder $core] deck [thd_deck tt 5 1.8 $core]]
+    foreach point $check_points {
+        lassign $point corner freq_mhz
+        foreach core {model extracted} {
+            lappend jobs [dict create name check_${corner}_${freq_mhz}_$core \
+                folder [file join $folder ${corner}_${freq_mhz}mhz $core] deck [thd_deck $corner $freq_mhz 1.8 $core]]
+        }
     }
     set begun [clock milliseconds]
     set results [simulate $jobs]
@@ -711,14 +684,17 @@ proc longrun::check_part {} {
     require $results
 
     set rows {}
-    foreach core {model extracted} {
-        set result [dict get $results check_$core]
-        set figures [distortion [file join $folder $core] 5]
-        lappend rows [list $core [decimal [dict get $figures thd] 2] [decimal [dict get $figures hd2] 2] \
-            [decimal [dict get $figures hd3] 2] [decimal [dict get $figures out_vpp] 4] \
-            [decimal [dict get $result cpu] 2] [decimal [dict get $result wall] 2]]
-        puts [format "longrun: check tt 5 MHz 1.8 Vpp: THD %.2f dBc in %.1f s of CPU (%s)" \
-            [dict get $figures thd] [dict get $result cpu] [core_name $core]]
+    foreach point $check_points {
+        lassign $point corner freq_mhz
+        foreach core {model extracted} {
+            set result [dict get $results check_${corner}_${freq_mhz}_$core]
+            set figures [distortion [file join $folder ${corner}_${freq_mhz}mhz $core] $freq_mhz]
+            lappend rows [list $corner $freq_mhz $core [decimal [dict get $figures thd] 2] [decimal [dict get $figures hd2] 2] \
+                [decimal [dict get $figures hd3] 2] [decimal [dict get $figures out_vpp] 4] \
+                [decimal [dict get $result cpu] 2] [decimal [dict get $result wall] 2]]
+            puts [format "longrun: check %s %s MHz 1.8 Vpp: THD %.2f dBc in %.1f s of CPU (%s)" \
+                $corner $freq_mhz [dict get $figures thd] [dict get $result cpu] [core_name $core]]
+        }
     }
     write_csv [file join $output check.csv] $check_columns $rows
     write_stamp check $wall [cpu_sum $results]
@@ -769,6 +745,8 @@ proc longrun::thd_verdict {freq_mhz vpp thd} {
 
 proc longrun::document {path} {
     variable output
+    variable check_points
+    variable check_gap_db
     variable corners
     variable thd_points
     variable thd_columns
@@ -879,27 +857,37 @@ proc longrun::document {path} {
     }
 
     # spot check
-    set rows {}
-    foreach core {model extracted} from {model "extracted transistors"} {
-        set row [pick $check core $core]
-        dict with row {
-            lappend rows [list [core_name $core] $thd_dbc $hd2_dbc $hd3_dbc $out_vpp $cpu_s $wall_s $from]
-        }
-    }
-    set model_thd [dict get [pick $check core model] thd_dbc]
-    set table_thd [dict get [pick $thd corner tt freq_mhz 5 vpp 1.8] thd_dbc]
     lappend lines "" "## Spot check against the transistors" "" \
-        "The point at 5 MHz and 1.8 Vpp at tt is run twice in the same deck, once with the model and once with the extracted lna_core (build/extracted/lna_core.merged.spice), at the same time and each on one thread." \
-        "CPU time is that of the whole ngspice run, from the operating point to the end of the record." "" {*}[table \
-        {"Core" "THD (dBc)" "HD2 (dBc)" "HD3 (dBc)" "OUT swing (Vpp)" "CPU time (s)" "Wall time (s)" "From"} $rows]
-    set extracted_thd [dict get [pick $check core extracted] thd_dbc]
-    lappend lines "" [format "The model's THD is %.2f dB %s that of the extracted core at this point." \
-        [expr {abs($model_thd - $extracted_thd)}] [expr {$model_thd <= $extracted_thd ? "below" : "above"}]]
-    if {abs($model_thd - $table_thd) > 0.01} {
-        lappend misses "The spot check's model THD of $model_thd dBc differs from the distortion table's $table_thd dBc at the same point (model)."
-    }
-    if {$extracted_thd > $thd_limit} {
-        lappend misses "THD of the extracted core at tt, 5 MHz and 1.8 Vpp is $extracted_thd dBc, above the [format %g $thd_limit] dBc limit (extracted transistors)."
+        "Each point below is run twice in the same deck, once with the model and once with the extracted lna_core (build/extracted/lna_core.merged.spice), at the same time and each on one thread." \
+        "CPU time is that of the whole ngspice run, from the operating point to the end of the record." \
+        [format "A model THD more than %g dB from the transistors' is listed as a miss of the model." $check_gap_db]
+    foreach point $check_points {
+        lassign $point corner freq_mhz
+        set rows {}
+        foreach core {model extracted} from {model "extracted transistors"} {
+            set row [pick $check corner $corner freq_mhz $freq_mhz core $core]
+            dict with row {
+                lappend rows [list [core_name $core] $thd_dbc $hd2_dbc $hd3_dbc $out_vpp $cpu_s $wall_s $from]
+            }
+        }
+        set model_thd [dict get [pick $check corner $corner freq_mhz $freq_mhz core model] thd_dbc]
+        set extracted_thd [dict get [pick $check corner $corner freq_mhz $freq_mhz core extracted] thd_dbc]
+        set table_thd [dict get [pick $thd corner $corner freq_mhz $freq_mhz vpp 1.8] thd_dbc]
+        lappend lines "" "### [corner_title $corner], $freq_mhz MHz and 1.8 Vpp" "" {*}[table \
+            {"Core" "THD (dBc)" "HD2 (dBc)" "HD3 (dBc)" "OUT swing (Vpp)" "CPU time (s)" "Wall time (s)" "From"} $rows]
+        set gap [expr {abs($model_thd - $extracted_thd)}]
+        lappend lines "" [format "The model's THD is %.2f dB %s that of the extracted core at this point." \
+            $gap [expr {$model_thd <= $extracted_thd ? "below" : "above"}]]
+        if {abs($model_thd - $table_thd) > 0.01} {
+            lappend misses "The spot check's model THD of $model_thd dBc differs from the distortion table's $table_thd dBc at $corner, $freq_mhz MHz and 1.8 Vpp (model)."
+        }
+        if {$gap > $check_gap_db} {
+            lappend misses [format "At %s, %s MHz and 1.8 Vpp the model's THD of %s dBc is %.2f dB %s the extracted core's %s dBc (model against extracted transistors)." \
+                $corner $freq_mhz $model_thd $gap [expr {$model_thd <= $extracted_thd ? "below" : "above"}] $extracted_thd]
+        }
+        if {$freq_mhz == 5 && $extracted_thd > $thd_limit} {
+            lappend misses "THD of the extracted core at $corner, 5 MHz and 1.8 Vpp is $extracted_thd dBc, above the [format %g $thd_limit] dBc limit (extracted transistors)."
+        }
     }
 
     lappend lines "" "## Misses" ""

@@ -68,6 +68,46 @@ proc measure::number {value what} {
     return [expr {double($value)}]
 }
 
+# a table with a header line; returns a dict per row, every column a finite number but text_columns
+proc measure::read_csv {path columns {text_columns {}}} {
+    if {![file readable $path]} {
+        error "no table $path"
+    }
+    set lines [split [string trim [read_file $path]] \n]
+    set header [string trim [lindex $lines 0]]
+    if {$header ne [join $columns ,]} {
+        error "$path: header is '$header', expected [join $columns ,]"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $columns]} {
+            error "$path: expected [llength $columns] fields: $line"
+        }
+        set row {}
+        foreach column $columns field $fields {
+            set field [string trim $field]
+            if {$column ni $text_columns} {
+                if {![string is double -strict $field] || [catch {expr {abs($field) < 1e300}} finite] || !$finite} {
+                    error "$path: $column is not a number: $line"
+                }
+            } elseif {$field eq ""} {
+                error "$path: empty $column: $line"
+            }
+            dict set row $column $field
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        error "$path: no rows"
+    }
+    return $rows
+}
+
 # operating point
 
 proc measure::opcheck {log {window 0.02}} {
@@ -144,7 +184,7 @@ proc measure::at {times values time} {
 
 # distortion of a coherent record under a Hann window
 
-proc measure::bin_power {samples index} {
+proc measure::bin {samples index} {
     variable pi
     set count [llength $samples]
     set re 0.0
@@ -156,6 +196,11 @@ proc measure::bin_power {samples index} {
         set im [expr {$im - $x * sin($angle)}]
         incr k
     }
+    return [list $re $im]
+}
+
+proc measure::bin_power {samples index} {
+    lassign [bin $samples $index] re im
     return [expr {$re * $re + $im * $im}]
 }
 
@@ -217,21 +262,11 @@ proc measure::harmonics {times values f0 {highest 5}} {
 # complex amplitude {re im} of each harmonic, as v = re cos(wt) - im sin(wt);
 # the Hann window halves the centre bin of a coherent tone
 proc measure::phasors {times values f0 {highest 3}} {
-    variable pi
     lassign [coherent $times $values $f0 $highest] samples periods
     set count [llength $samples]
     set result {}
     for {set h 1} {$h <= $highest} {incr h} {
-        set index [expr {$h * $periods}]
-        set re 0.0
-        set im 0.0
-        set k 0
-        foreach x $samples {
-            set angle [expr {2.0 * $pi * $index * $k / $count}]
-            set re [expr {$re + $x * cos($angle)}]
-            set im [expr {$im - $x * sin($angle)}]
-            incr k
-        }
+        lassign [bin $samples [expr {$h * $periods}]] re im
         lappend result [list [expr {4.0 * $re / $count}] [expr {4.0 * $im / $count}]]
     }
     return $result

@@ -70,28 +70,33 @@ proc distortion {name core gain} {
     return [list [measure::phasors $times $values 5e6 3] [measure::distortion $times $values 5e6]]
 }
 
-# closed loop in the macro: steps of +0.5 V and then -1 V at INP, which ask OUT for more than either
-# rail, from 50 Ohm and through 10 nF because the transducer's motional branch would round a step off
-set step_sources {
+# settled supply, IREF and PWR_OK, and the operating point's check
+set settled {
     "xsupply vdd 0 supply ramped=0"
     "xiref iref 0 iref_source ramped=0"
     "vpwrok pwrok_source 0 dc {vdd}"
     "rpwrok pwrok_source pwr_ok 1k"
-    "vdrive drive 0 dc 0"
-    "vstep step_source 0 dc 0 pwl(0 0 50n 0 51n 0.5 600n 0.5 601n -0.5)"
-    "rstep step_source step_couple 50"
-    "cstep step_couple inp 10n"
 }
-set step_control {
-    "save v(inp) v(out) v(vmid) v(vdd)"
+set operating_point {
     op
     {echo opcheck vmid $&v(vmid)}
     {echo opcheck inp $&v(inp)}
     {echo opcheck out $&v(out)}
+}
+
+# closed loop in the macro: steps of +0.5 V and then -1 V at INP, which ask OUT for more than either
+# rail, from 50 Ohm and through 10 nF because the transducer's motional branch would round a step off
+set step_sources [concat $settled {
+    "vdrive drive 0 dc 0"
+    "vstep step_source 0 dc 0 pwl(0 0 50n 0 51n 0.5 600n 0.5 601n -0.5)"
+    "rstep step_source step_couple 50"
+    "cstep step_couple inp 10n"
+}]
+set step_control [concat {"save v(inp) v(out) v(vmid) v(vdd)"} $operating_point {
     "tran 0.1n 1.2u 0 0.1n"
     "linearize v(out) v(vdd)"
     "wrdata step.dat v(out) v(vdd)"
-}
+}]
 
 proc step {name core} {
     global step_sources step_control
@@ -109,21 +114,12 @@ proc step {name core} {
 }
 
 # closed loop in the macro: gain at 5 MHz, then a full-scale echo burst of 12 cycles for the CPU time
-set closed_sources {
-    "xsupply vdd 0 supply ramped=0"
-    "xiref iref 0 iref_source ramped=0"
-    "vpwrok pwrok_source 0 dc {vdd}"
-    "rpwrok pwrok_source pwr_ok 1k"
+set closed_sources [concat $settled {
     ".param amplitude=0.1"
     "vburst drive burst_end dc 0 ac 1 sin(0 {amplitude} 5e6 100n)"
     "vburst_end burst_end 0 dc 0 sin(0 {-amplitude} 5e6 2.5u)"
-}
-set closed_control {
-    "save v(inp) v(out) v(vmid) v(iref) i(vprobe_amp) i(vprobe_bias)"
-    op
-    {echo opcheck vmid $&v(vmid)}
-    {echo opcheck inp $&v(inp)}
-    {echo opcheck out $&v(out)}
+}]
+set closed_control [concat {"save v(inp) v(out) v(vmid) v(iref) i(vprobe_amp) i(vprobe_bias)"} $operating_point {
     {echo supply amplifier $&i(vprobe_amp)}
     {echo supply bias $&i(vprobe_bias)}
     {echo supply iref $&v(iref)}
@@ -141,7 +137,7 @@ set closed_control {
     "meas tran inp_pp pp v(inp) from=1.3u to=2.1u"
     "let echo_gain = 20 * log10(out_pp / inp_pp)"
     {echo closed echo $&echo_gain}
-}
+}]
 
 proc closed {name core} {
     global closed_sources closed_control

@@ -212,33 +212,14 @@ proc thd_points {path} {
     if {![file readable $path]} {
         error "no $path: the THD plots need the Verilog-A model's long THD run"
     }
-    set lines [split [string trim [measure::read_file $path]] \n]
-    set header [string trim [lindex $lines 0]]
-    if {$header ne "corner,freq_mhz,vpp,thd_dbc"} {
-        error "$path: header is '$header', expected corner,freq_mhz,vpp,thd_dbc"
-    }
     set points {}
-    foreach line [lrange $lines 1 end] {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        set fields [lmap field [split $line ,] {string trim $field}]
-        if {[llength $fields] != 4} {
-            error "$path: expected four fields: $line"
-        }
-        lassign $fields corner freq vpp thd
-        if {$corner ni $corners} {
-            error "$path: unknown corner: $line"
-        }
-        set point {}
-        foreach value [list $freq $vpp $thd] {
-            if {[catch {measure::number $value $line} number] || abs($number) > 1e300} {
-                error "$path: not a number in $line"
+    foreach row [measure::read_csv $path {corner freq_mhz vpp thd_dbc} corner] {
+        dict with row {
+            if {$corner ni $corners} {
+                error "$path: unknown corner: [join [list $corner $freq_mhz $vpp $thd_dbc] ,]"
             }
-            lappend point $number
+            dict lappend points $corner [list [expr {double($freq_mhz)}] [expr {double($vpp)}] [expr {double($thd_dbc)}]]
         }
-        dict lappend points $corner $point
     }
     return $points
 }

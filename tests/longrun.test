@@ -286,7 +286,7 @@ proc fake_runs {folder} {
     longrun::write_csv [file join $folder thd.csv] $longrun::thd_columns $thd
     longrun::write_csv [file join $folder harmonics.csv] $longrun::harmonic_columns $harmonics
     longrun::write_csv [file join $folder echo.csv] $longrun::echo_columns $echo
-    longrun::write_csv [file join $folder check.csv] $longrun::check_columns {{model -60.00 -61 -70 1.8 20.5 20.6} {extracted -58.00 -59 -70 1.8 70.1 70.2}}
+    longrun::write_csv [file join $folder check.csv] $longrun::check_columns {{tt 5 model -60.00 -61 -70 1.8 20.5 20.6} {tt 5 extracted -58.00 -59 -70 1.8 70.1 70.2} {ss_hot 15 model -60.00 -61 -70 1.8 20.5 20.6} {ss_hot 15 extracted -55.00 -56 -60 1.8 70.1 70.2}}
     foreach part {thd echo check} {
         write_text [file join $folder $part.stamp] "commit 0123abc\ndate 2000-01-01 00:00 UTC\nwall_s 1.0\ncpu_s 2.0\n"
     }
@@ -314,8 +314,9 @@ test document-misses {every miss is listed} -body {
         [regexp -all -line {^- } $text] \
         [string match "*THD at ss_hot, 5 MHz and 1.8 Vpp is -38.00 dBc, above the -40 dBc limit (model).*" $text] \
         [string match "*Burst 16 at ff_cold has a gain of 14.200 dB, outside 14.5 to 15.5 dB (model).*" $text] \
-        [string match "*| 5 | 1.8 | -38.00 | -61.00 | -70.00 | 1.8 | missed | model |*" $text]
-} -result {1 2 1 1 1}
+        [string match "*| 5 | 1.8 | -38.00 | -61.00 | -70.00 | 1.8 | missed | model |*" $text] \
+        [string match "*At ss_hot, 15 MHz and 1.8 Vpp the model's THD of -60.00 dBc is 5.00 dB below the extracted core's -55.00 dBc*" $text]
+} -result {1 3 1 1 1 1}
 
 test document-missing-table {a missing echo table fails the document} -body {
     set folder [file join $scratch doc_missing]

@@ -51,7 +51,7 @@ test thd-repeated-row {a repeated point fails} {
 
 test thd-not-a-number {an unparsable value fails} {
     thd_complaint [string map {ff_cold,15,1.8,-60 ff_cold,15,1.8,nan} $good_thd]
-} "plots: [file join $scratch thd.csv]: not a number in ff_cold,15,1.8,nan"
+} "plots: [file join $scratch thd.csv]: thd_dbc is not a number: ff_cold,15,1.8,nan"
 
 test thd-unknown-corner {a corner outside the specification fails} {
     thd_complaint "$good_thd\nfs,5,1.8,-60"

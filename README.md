@@ -4,6 +4,64 @@ cowrie-echo is the receive low-noise amplifier of one element channel in a handh
 It amplifies the transducer's echo by 15 dB from below 20 kHz to beyond 15 MHz with under 5 nV/rtHz at 5 MHz, runs on sg13_hv devices from a single 3.0 to 3.6 V supply over 0 to 85 C, and needs no trim.
 A charge-injection test mode lets a wafer tester prove each channel's gain without a transducer.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro, its pins, its operating conditions and its characteristics over the corners.
+
+## Results
+
+Every figure below comes from `signoff run signoff/cowrie_echo.toml` as called by `make test` on this tree: lna_core is the extracted layout (Magic's capacitance, parallel fingers merged by scripts/merge_fingers.tcl), and fbnet, testsw, vmid and wake are schematics with estimated wire loads.
+The specification's corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C), with IREF at 20, 18, 18 and 22 uA.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| gain at 5 MHz (dB) | 14.5 to 15.5 | 15.09 | 15.07 | 15.07 | 15.11 |
+| lower -3 dB frequency (kHz) | at most 20 | 8.24 | 6.86 | 5.63 | 11.48 |
+| upper -3 dB frequency (MHz) | at least 15 | 48.5 | 35.8 | 41.5 | 62.8 |
+| input noise at 5 MHz (nV/rtHz) | at most 5 (stretch 4) | 3.21 | 3.89 | 3.09 | 2.88 |
+| loop phase margin (deg) | at least 55 | 67.8 | 68.1 | 69.1 | 66.7 |
+| bias settling after a 10 us ramp (us) | at most 2 | 0.003 | 0.003 | 0.003 | 0.003 |
+| bias settling after 1 us, 10 us and 1 ms ramps (us) | at most 2 (own row) | 0.256 | 0.391 | 0.408 | 0.067 |
+| bias settling after a dip to 1.0 V (us) | at most 2 (own row) | 0.078 | 0.102 | 0.163 | 0.054 |
+| INP and OUT from VMID 5 us after the dip (mV) | at most 20 (own row) | 1.8 | 2.8 | 3.2 | 0.5 |
+| OUT ringing during 10 us and 1 ms ramps (mV) | at most 20 (own row) | 0 | 0 | 0 | 0 |
+| THD at 1.8 Vpp (dBc) | at most -40 (stretch -45) | -62.1 | -57.9 | -59.6 | -65.4 |
+| supply power (mW) | at most 12, tt only | 8.34 | | | |
+| test step error, 12 mismatch samples (%) | -5 to 5 | 0.51 to 0.57 | 0.74 to 0.80 | 0.79 to 0.86 | 0.13 to 0.20 |
+| echo burst gain (dB) | 14.5 to 15.5 | 15.09 | 15.06 | 15.07 | 15.11 |
+| echo gain after power-up (dB) | 14.5 to 15.5, tt only | 15.09 | | | |
+| INP and OUT from VMID after 10 us, 100 us and 1 ms ramps (mV) | at most 20 (own row) | 2.42 to 2.52 | 3.26 to 3.48 | 3.40 to 3.43 | 1.42 to 1.55 |
+| tester's sequence: step error, 12 samples (%) | -5 to 5 (own row) | -0.55 to -0.48 | -0.43 to -0.36 | -0.34 to -0.27 | -0.82 to -0.75 |
+| tester's sequence: OUT from VMID after entry / exit (mV) | at most 20 (own rows) | 4.8 / 6.3 | 5.4 / 7.4 | 4.6 / 5.9 | 4.9 / 9.6 |
+| tester's sequence: echo gain (dB), least headroom (V) | 14.5 to 15.5, at least 0.2 (own rows) | 15.09, 0.73 | 15.06, 0.58 | 15.06, 0.58 | 15.11, 0.88 |
+| least saturation margin, at rest and under 1.8 Vpp (mV) | at least 100 (own row) | 141 | 119 | 118 | 159 |
+| output quiescent current per unit of IREF | 31.5 to 42 (own row) | 36.0 | 33.8 | 33.5 | 38.3 |
+| PSRR referred to INP at 1 kHz (dB) | at least 12 (own row) | 18.5 | 19.6 | 21.6 | 16.4 |
+| PSRR referred to INP at 100 kHz, 1 MHz, 5 MHz (dB) | at least 30 (own rows) | 65.3, 51.5, 37.6 | 64.3, 48.8, 34.8 | 64.7, 50.3, 36.4 | 66.5, 53.5, 39.8 |
+| overload: recovery after a burst 10 times full scale (us) | at most 2 (own row) | @OV1 |
+| overload: echo gain 3 us later (dB), OUT from VMID before it (mV) | 14.5 to 15.5, at most 20 (own rows) | @OV2 |
+| model gain error at 5 MHz (dB) | -0.3 to 0.3 | @MG |
+| model's fitted white noise floor (nV/rtHz) | at most 4.17 (own row and goal) | @MN |
+
+The tester's sequence figures give the worst of 12 mismatch samples. In normal mode the same TEST_IN step reaches OUT at no more than 1.9e-5 % of the test-mode step.
+Extraction raises the noise at ss_hot from 3.50 nV/rtHz on the schematic to 3.89 nV/rtHz.
+From `signoff run signoff/lna_core.toml` on the extracted core alone: bias settling 0.003 us at every corner, open-loop HD2 -54.1 dBc and HD3 -63.9 dBc at ss_hot (own rows, at most -42 and -44 dBc), and no extracted capacitance between OUT and INP (own row, at most 3 fF).
+The model rows come from the model bench, which fits model/lna_ota.va to the extracted core at each corner and compares the two in the same macro; the fitted parameters are in the datasheet.
+The crossings of the specification's ranges are in doc/crossings.md, and the long runs on the model (THD from 1 to 15 MHz, a train of echoes) are in doc/longrun.md.
+
+## Building and testing
+
+```
+make        # netlists, the layout, its merged extraction, the model, and the tt characterisation table
+make test   # tcltest cases of the scripts, then signoff run on every configuration
+```
+
+`make` needs xschem, ngspice, Magic, netgen, the klayout module of $PYTHON_EXE and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
+`make layout` writes build/layout/lna_core.gds, and `make extract` writes build/extracted/lna_core.merged.spice, which both configurations simulate.
+`.ci/run` installs what is missing from Debian's packages and calls `make test`, then prints the analysis seconds of each bench and signoff/pending.
+`crossings/run.sh` runs the shortest benches at the crossing corners, outside CI.
+Outside CI too, `make model-fit` fits the model at the four corners, `make longrun` runs the long THD records, the echo train and the spot check on it and writes doc/longrun.md, and `make datasheet` (after `make test` and `make longrun` on the same tree) draws doc/plots and writes doc/datasheet.md from doc/datasheet.in.
+
+## Design
+
 The amplifier is non-inverting with capacitive feedback around a two-stage OTA, so the gain is 1 + Cin/Cf with Cin = 37 and Cf = 8 matched cap_cmim units.
 An rhigh T-network closes the loop at DC with a gain of 1.4 and returns to VMID, so OUT sits at mid-supply without a common-mode circuit.
 The OTA is a PMOS-input folded cascode with a class-AB output stage, Miller compensation with nulling resistors, and a cascode bias generator on its own supply pin.
@@ -58,43 +116,6 @@ TEST_EN may rise any time after WAKE has fallen and fall any time after that, wi
 WAKE falls about 1 us after RDY and PWR_OK are both high, so PWR_OK must not be asserted before the supply has settled.
 Below about 2.3 V (2.6 V at ss_cold) HOLD keeps the input tail off, so the amplifier cannot ring while the output stage is starved during a ramp or a dip.
 
-## Results
-
-Every figure below comes from `signoff run signoff/cowrie_echo.toml` as called by `make test` on this tree: lna_core is the extracted layout (Magic's capacitance, parallel fingers merged by scripts/merge_fingers.tcl), and fbnet, testsw, vmid and wake are schematics with estimated wire loads.
-The specification's corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C), with IREF at 20, 18, 18 and 22 uA.
-
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| gain at 5 MHz (dB) | 14.5 to 15.5 | 15.09 | 15.07 | 15.07 | 15.11 |
-| lower -3 dB frequency (kHz) | at most 20 | 8.24 | 6.86 | 5.63 | 11.48 |
-| upper -3 dB frequency (MHz) | at least 15 | 48.5 | 35.8 | 41.5 | 62.8 |
-| input noise at 5 MHz (nV/rtHz) | at most 5 (stretch 4) | 3.21 | 3.89 | 3.09 | 2.88 |
-| loop phase margin (deg) | at least 55 | 67.8 | 68.1 | 69.1 | 66.7 |
-| bias settling after a 10 us ramp (us) | at most 2 | 0.003 | 0.003 | 0.003 | 0.003 |
-| bias settling after 1 us, 10 us and 1 ms ramps (us) | at most 2 (own row) | 0.256 | 0.391 | 0.408 | 0.067 |
-| bias settling after a dip to 1.0 V (us) | at most 2 (own row) | 0.078 | 0.102 | 0.163 | 0.054 |
-| INP and OUT from VMID 5 us after the dip (mV) | at most 20 (own row) | 1.8 | 2.8 | 3.2 | 0.5 |
-| OUT ringing during 10 us and 1 ms ramps (mV) | at most 20 (own row) | 0 | 0 | 0 | 0 |
-| THD at 1.8 Vpp (dBc) | at most -40 (stretch -45) | -62.1 | -57.9 | -59.6 | -65.4 |
-| supply power (mW) | at most 12, tt only | 8.34 | | | |
-| test step error, 12 mismatch samples (%) | -5 to 5 | 0.51 to 0.57 | 0.74 to 0.80 | 0.79 to 0.86 | 0.13 to 0.20 |
-| echo burst gain (dB) | 14.5 to 15.5 | 15.09 | 15.06 | 15.07 | 15.11 |
-| echo gain after power-up (dB) | 14.5 to 15.5, tt only | 15.09 | | | |
-| INP and OUT from VMID after 10 us, 100 us and 1 ms ramps (mV) | at most 20 (own row) | 2.42 to 2.52 | 3.26 to 3.48 | 3.40 to 3.43 | 1.42 to 1.55 |
-| tester's sequence: step error, 12 samples (%) | -5 to 5 (own row) | -0.55 to -0.48 | -0.43 to -0.36 | -0.34 to -0.27 | -0.82 to -0.75 |
-| tester's sequence: OUT from VMID after entry / exit (mV) | at most 20 (own rows) | 4.8 / 6.3 | 5.4 / 7.4 | 4.6 / 5.9 | 4.9 / 9.6 |
-| tester's sequence: echo gain (dB), least headroom (V) | 14.5 to 15.5, at least 0.2 (own rows) | 15.09, 0.73 | 15.06, 0.58 | 15.06, 0.58 | 15.11, 0.88 |
-| least saturation margin, at rest and under 1.8 Vpp (mV) | at least 100 (own row) | 141 | 119 | 118 | 159 |
-| output quiescent current per unit of IREF | 31.5 to 42 (own row) | 36.0 | 33.8 | 33.5 | 38.3 |
-| PSRR referred to INP at 1 kHz (dB) | at least 12 (own row) | 18.5 | 19.6 | 21.6 | 16.4 |
-| PSRR referred to INP at 100 kHz, 1 MHz, 5 MHz (dB) | at least 30 (own rows) | 65.3, 51.5, 37.6 | 64.3, 48.8, 34.8 | 64.7, 50.3, 36.4 | 66.5, 53.5, 39.8 |
-| model gain error at 5 MHz (dB) | -0.3 to 0.3 | not built | | | |
-
-The tester's sequence figures give the worst of 12 mismatch samples. In normal mode the same TEST_IN step reaches OUT at no more than 1.9e-5 % of the test-mode step.
-Extraction raises the noise at ss_hot from 3.50 nV/rtHz on the schematic to 3.89 nV/rtHz.
-From `signoff run signoff/lna_core.toml` on the extracted core alone: bias settling 0.003 us at every corner, open-loop HD2 -54.1 dBc and HD3 -63.9 dBc at ss_hot (own rows, at most -42 and -44 dBc), and no extracted capacitance between OUT and INP (own row, at most 3 fF).
-The crossings of the specification's ranges are in doc/crossings.md. The Verilog-A model and the datasheet are not built yet, and `signoff/pending` lists them.
-
 ## Layout
 
 ![lna_core](doc/lna_core.png)
@@ -104,18 +125,6 @@ The input pair's eight quarters form a common-centroid array (ABBA over BAAB) wi
 The folding sinks, the cascodes and the top mirror are interdigitated in pairs. comp's eight units form one array beside the output pair, with OUT leaving at the right edge.
 The bias generator sits in a strip below on its own VDDB pin.
 doc/lna_core.png is made from the layout by `make doc/lna_core.png`.
-
-## Building and testing
-
-```
-make        # netlists, the layout, its merged extraction, and the tt characterisation table
-make test   # tcltest cases of the scripts, then signoff run on every configuration
-```
-
-`make` needs xschem, ngspice, Magic, netgen, the klayout module of $PYTHON_EXE and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
-`make layout` writes build/layout/lna_core.gds, and `make extract` writes build/extracted/lna_core.merged.spice, which both configurations simulate.
-`.ci/run` installs what is missing from Debian's packages and calls `make test`, then prints the analysis seconds of each bench and signoff/pending.
-`crossings/run.sh` runs the shortest benches at the crossing corners, outside CI.
 
 ## Sign-off
 
@@ -131,6 +140,7 @@ The startup and margin benches are Tcl commands that find each device of the cor
 |---|---|---|
 | both nulling resistors shorted, in comp's schematic and in the layout | tests/faults/short_nulling_resistors.patch | phase_margin: 53.3 deg at ff_cold, and one more corner under 55 deg |
 | the first stage's via loop stops one column short | tests/faults/layout_slip.patch | lvs of signoff/lna_core.toml |
+| the first stage's tail with 25 fingers in place of 50, in ota_fc's schematic and in the layout | tests/faults/halved_tail.patch | model_noise_floor: @FT |
 
 | Bench | Figures | Run |
 |---|---|---|
@@ -149,6 +159,8 @@ The startup and margin benches are Tcl commands that find each device of the cor
 | psrr | psrr_1khz_db, psrr_100khz_db, psrr_1mhz_db, psrr_5mhz_db | supply to OUT over INP to OUT, each by AC analysis |
 | openloop | hd2_dbc, hd3_dbc | lna_core alone at 1.8 Vpp and 5 MHz, loaded by 5 pF and fbnet, DC point held by a lag-lead servo |
 | coupling | out_inp_ff | command: capacitance between OUT and INP in the extracted netlist |
+| overload | recovery_us, gain_db, baseline_mv | a 12-cycle 5 MHz burst 10 times full scale from the transducer, then a full-scale echo 3 us after it |
+| model | gain_error_db, vn_fit_nv, gbw_fit_mhz, cpu_ratio and the fitted parameters | command: open-loop AC, two admittance runs, noise, an overdriven step and open-loop distortion of the core, the fit, then the macro around the fitted model and around the transistors |
 
 ## Reference documents
 
