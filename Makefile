@@ -107,6 +107,8 @@ clean:
 DATASHEET_BENCHES := ac noise loop teststep psrr
 DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
 THD_TABLE := build/longrun/thd.csv
+# the commit that make test and make longrun ran on, which the datasheet names
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
 
 # --samples 0 runs teststep without its mismatch samples, so that every plot shows the nominal design;
 # the tables come from the last make signoff, which must have run on the same tree
@@ -123,4 +125,4 @@ datasheet: $(NETLISTS) $(EXTRACTED) $(MODEL) doc/lna_core.png
 	signoff sim signoff/cowrie_echo.toml powerup --corner tt --out build/datasheet/powerup -j 4
 	signoff sim signoff/cowrie_echo.toml ac --corner $(DATASHEET_CORNERS) --samples 12 --out build/datasheet/offset -j 4
 	tclsh scripts/plots.tcl build/datasheet $(THD_TABLE) doc/plots
-	tclsh scripts/datasheet.tcl doc/datasheet.in doc/datasheet.md $$(git rev-parse --short HEAD)
+	tclsh scripts/datasheet.tcl doc/datasheet.in doc/datasheet.md $(RUN_COMMIT)

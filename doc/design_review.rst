@@ -53,7 +53,7 @@ The last two columns name the bench or test that covers each case and what its r
      - blocks the fault check
      - The model bench prints its fitted white noise floor vn_fit_nv, held by an own row and a goal 10 % above its worst corner (4.17 nV/rtHz against 3.79 at ss_hot). The halved tail is a planted fault, patched in ota_fc's schematic and in the layout script.
      - model bench, every corner (own row model_noise_floor, goal); fault tests/faults/halved_tail.patch
-     - @R6
+     - Run with the extracted core. The fitted floor is 2.76 to 3.79 nV/rtHz over the corners. With the halved tail patched in, the faults check reads 5.28 nV/rtHz at ss_hot and 4.23 at tt, beyond 4.17, so the fault is caught. On a patched copy the noise bench read 5.51 nV/rtHz at ss_hot (signoff sim).
    * - 7
      - A shunt that tied TC to VMID in normal mode moved VMID by 26 mV for a 100 mV TEST_IN step, and OUT by about 3 mV.
      - minor
@@ -65,7 +65,7 @@ The last two columns name the bench or test that covers each case and what its r
      - costs model margin
      - The model carries a capacitance from each input to VSS and one between the inputs, fitted from two admittance runs of the core.
      - model bench, every corner (row model_agreement)
-     - @R8
+     - Run with the extracted core. cinp and cinn are 0.23 pF and cdiff 1.14 to 1.26 pF, and the model's gain at 5 MHz is within 0.005 to 0.020 dB of the transistors' at every corner.
    * - 9
      - The output pole was budgeted at tt. At ff_cold the crossover rises more than the output pole, so the margin rests on the nulling resistor.
      - costs phase margin
@@ -167,16 +167,16 @@ The last two columns name the bench or test that covers each case and what its r
      - costs coverage
      - An overload bench: a 12-cycle burst 10 times full scale, then a full-scale echo 3 us after it.
      - overload bench, every corner (own rows overload_recovery, overload_echo, overload_baseline)
-     - @R25
+     - Run with the extracted core. OUT stays within 20 mV of VMID 0.93 to 1.01 us after the burst, most of it the transducer's ring-down, the echo reads 15.06 to 15.11 dB, and OUT is within 4.6 mV of VMID before it.
    * - 26
      - The model's distortion terms came from an open-loop run whose inputs carried almost no common-mode swing. In the closed loop both inputs swing with INP, and the input pair's response to that swing raises HD2, so the model read THD 3.75 dB better than the transistors at 5 MHz, 1.8 Vpp and tt, and 7 dB better at 15 MHz at ss_hot.
      - costs the model's accuracy on distortion
      - The open-loop distortion run also drives both inputs with the closed loop's common-mode swing (OUT over the closed-loop gain, in phase with OUT).
      - model bench (hd2_core_dbc against hd2_model_dbc); make longrun-check, recorded in doc/longrun.md
-     - @R26
+     - Run. The core's open-loop HD2 with the common-mode swing reads -51.9 to -53.7 dBc and the model matches it within 0.2 dB. The spot check at tt, 5 MHz and 1.8 Vpp reads -62.70 dBc on the model against -62.10 dBc on the transistors. At ss_hot and 15 MHz, where OUT slews, the model still reads 6.89 dB below the transistors (-34.71 against -27.82 dBc). doc/longrun.md lists that as a miss of the model, and the datasheet gives the model's THD above 10 MHz as a lower bound.
    * - 27
      - The first model fits failed in four ways: a step through the transducer never slewed, the first stage wound up in overload, the response fit followed a doublet below 1 kHz, and the cubic term counted the tanh's own third harmonic twice (see the design notes).
      - blocks model_agreement and the long runs
      - A step at INP through 10 nF into both rails, an anti-windup clamp of fixed weight, a fit from 1 kHz to 200 MHz, and distortion terms fitted on top of the model's own harmonics.
      - model bench, every corner
-     - @R27
+     - Run. The fit converges at every corner with an rms error of 0.5 to 1.5 %, and the model's HD2 and HD3 are within 0.2 dB of the core's in the bench's own open-loop run.

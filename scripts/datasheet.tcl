@@ -108,6 +108,22 @@ proc offset_table {runs} {
     return $lines
 }
 
+# the long runs' spot checks: the model against the extracted core at the same points
+proc check_table {} {
+    global root
+    set rows [measure::read_csv [file join $root build longrun check.csv] \
+        {corner freq_mhz core thd_dbc hd2_dbc hd3_dbc out_vpp cpu_s wall_s} {corner core}]
+    set lines {}
+    foreach row $rows {
+        dict with row {
+            set source [expr {$core eq "model" ? "model" : "extracted"}]
+            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" $corner $freq_mhz $source \
+                [number $thd_dbc] [number $hd2_dbc] [number $hd3_dbc] [number $cpu_s]]
+        }
+    }
+    return $lines
+}
+
 proc runs {config} {
     global root
     switch -- $config {
@@ -155,6 +171,9 @@ proc expand {line} {
         }
         @offsets {
             return [offset_table $runs(offset)]
+        }
+        @check {
+            return [check_table]
         }
         default {
             error "unknown directive: $line"

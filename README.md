@@ -36,10 +36,10 @@ The specification's corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold 
 | output quiescent current per unit of IREF | 31.5 to 42 (own row) | 36.0 | 33.8 | 33.5 | 38.3 |
 | PSRR referred to INP at 1 kHz (dB) | at least 12 (own row) | 18.5 | 19.6 | 21.6 | 16.4 |
 | PSRR referred to INP at 100 kHz, 1 MHz, 5 MHz (dB) | at least 30 (own rows) | 65.3, 51.5, 37.6 | 64.3, 48.8, 34.8 | 64.7, 50.3, 36.4 | 66.5, 53.5, 39.8 |
-| overload: recovery after a burst 10 times full scale (us) | at most 2 (own row) | @OV1 |
-| overload: echo gain 3 us later (dB), OUT from VMID before it (mV) | 14.5 to 15.5, at most 20 (own rows) | @OV2 |
-| model gain error at 5 MHz (dB) | -0.3 to 0.3 | @MG |
-| model's fitted white noise floor (nV/rtHz) | at most 4.17 (own row and goal) | @MN |
+| overload: recovery after a burst 10 times full scale (us) | at most 2 (own row) | 0.93 | 0.93 | 0.93 | 1.01 |
+| overload: echo gain 3 us later (dB), OUT from VMID before it (mV) | 14.5 to 15.5, at most 20 (own rows) | 15.09, 2.1 | 15.06, 0.1 | 15.07, 0.8 | 15.11, 4.6 |
+| model gain error at 5 MHz (dB) | -0.3 to 0.3 | 0.008 | 0.020 | 0.009 | 0.005 |
+| model's fitted white noise floor (nV/rtHz) | at most 4.17 (own row and goal) | 3.10 | 3.79 | 2.99 | 2.76 |
 
 The tester's sequence figures give the worst of 12 mismatch samples. In normal mode the same TEST_IN step reaches OUT at no more than 1.9e-5 % of the test-mode step.
 Extraction raises the noise at ss_hot from 3.50 nV/rtHz on the schematic to 3.89 nV/rtHz.
@@ -140,7 +140,7 @@ The startup and margin benches are Tcl commands that find each device of the cor
 |---|---|---|
 | both nulling resistors shorted, in comp's schematic and in the layout | tests/faults/short_nulling_resistors.patch | phase_margin: 53.3 deg at ff_cold, and one more corner under 55 deg |
 | the first stage's via loop stops one column short | tests/faults/layout_slip.patch | lvs of signoff/lna_core.toml |
-| the first stage's tail with 25 fingers in place of 50, in ota_fc's schematic and in the layout | tests/faults/halved_tail.patch | model_noise_floor: @FT |
+| the first stage's tail with 25 fingers in place of 50, in ota_fc's schematic and in the layout | tests/faults/halved_tail.patch | model_noise_floor: 5.28 nV/rtHz at ss_hot and 4.23 at tt, against 4.17 |
 
 | Bench | Figures | Run |
 |---|---|---|

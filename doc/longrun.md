@@ -9,9 +9,9 @@ Every figure comes from the model, except the extracted core's row in the spot c
 
 | Run | Make target | Commit | Date | Wall time (s) | CPU time (s) |
 |---|---|---|---|---|---|
-| thd | longrun-thd | b92726b | 2026-12-23 03:56 UTC | 272.8 | 784.8 |
-| echo | longrun-echo | b92726b | 2026-12-23 03:59 UTC | 167.6 | 348.9 |
-| check | longrun-check | b92726b | 2026-12-23 04:00 UTC | 66.9 | 102.2 |
+| thd | longrun-thd | ed06eec+changes | 2026-12-23 04:34 UTC | 282.5 | 651.3 |
+| echo | longrun-echo | ed06eec+changes | 2026-12-23 04:37 UTC | 137.6 | 266.5 |
+| check | longrun-check | ed06eec+changes | 2026-12-23 04:39 UTC | 95.4 | 174.8 |
 
 ## Distortion
 
@@ -24,49 +24,49 @@ The OUT swing column is the peak-to-peak value of the whole record.
 
 | Frequency (MHz) | Wanted OUT (Vpp) | THD (dBc) | HD2 (dBc) | HD3 (dBc) | OUT swing (Vpp) | Against -40 dBc | From |
 |---|---|---|---|---|---|---|---|
-| 1 | 1.8 | -78.33 | -80.69 | -82.10 | 1.8045 | below, for information | model |
-| 2 | 1.8 | -72.92 | -74.67 | -77.71 | 1.8019 | below, for information | model |
-| 5 | 1.8 | -65.85 | -66.46 | -74.63 | 1.8013 | met, stretch met | model |
-| 10 | 1.8 | -47.75 | -60.13 | -48.01 | 1.8004 | below, for information | model |
-| 15 | 1.8 | -38.06 | -56.80 | -38.13 | 1.7888 | above, for information | model |
-| 5 | 0.9 | -72.56 | -72.72 | -87.01 | 0.9007 | below, for information | model |
-| 5 | 2.4 | -62.64 | -63.70 | -69.28 | 2.4014 | below, for information | model |
+| 1 | 1.8 | -75.99 | -77.21 | -82.11 | 1.8045 | below, for information | model |
+| 2 | 1.8 | -70.32 | -71.19 | -77.73 | 1.8019 | below, for information | model |
+| 5 | 1.8 | -62.70 | -62.99 | -74.60 | 1.8013 | met, stretch met | model |
+| 10 | 1.8 | -47.45 | -56.64 | -48.00 | 1.8004 | below, for information | model |
+| 15 | 1.8 | -37.98 | -53.31 | -38.12 | 1.7888 | above, for information | model |
+| 5 | 0.9 | -69.18 | -69.25 | -86.97 | 0.9007 | below, for information | model |
+| 5 | 2.4 | -59.71 | -60.23 | -69.25 | 2.4014 | below, for information | model |
 
 ### ss_hot (3.0 V, 85 °C, IREF 18 uA)
 
 | Frequency (MHz) | Wanted OUT (Vpp) | THD (dBc) | HD2 (dBc) | HD3 (dBc) | OUT swing (Vpp) | Against -40 dBc | From |
 |---|---|---|---|---|---|---|---|
-| 1 | 1.8 | -72.69 | -75.08 | -76.43 | 1.8038 | below, for information | model |
-| 2 | 1.8 | -67.32 | -69.04 | -72.19 | 1.8014 | below, for information | model |
-| 5 | 1.8 | -59.81 | -60.76 | -66.91 | 1.8009 | met, stretch met | model |
-| 10 | 1.8 | -42.33 | -54.61 | -42.60 | 1.7950 | below, for information | model |
-| 15 | 1.8 | -34.77 | -52.74 | -34.85 | 1.7360 | above, for information | model |
-| 5 | 0.9 | -66.88 | -67.13 | -79.40 | 0.9007 | below, for information | model |
-| 5 | 2.4 | -56.29 | -57.88 | -61.43 | 2.4005 | below, for information | model |
+| 1 | 1.8 | -71.68 | -73.30 | -76.74 | 1.8038 | below, for information | model |
+| 2 | 1.8 | -66.14 | -67.26 | -72.59 | 1.8014 | below, for information | model |
+| 5 | 1.8 | -58.26 | -58.98 | -66.39 | 1.8009 | met, stretch met | model |
+| 10 | 1.8 | -42.15 | -52.83 | -42.54 | 1.7951 | below, for information | model |
+| 15 | 1.8 | -34.71 | -50.95 | -34.82 | 1.7361 | above, for information | model |
+| 5 | 0.9 | -65.16 | -65.35 | -78.88 | 0.9007 | below, for information | model |
+| 5 | 2.4 | -54.87 | -56.11 | -60.92 | 2.4005 | below, for information | model |
 
 ### ss_cold (3.0 V, 0 °C, IREF 18 uA)
 
 | Frequency (MHz) | Wanted OUT (Vpp) | THD (dBc) | HD2 (dBc) | HD3 (dBc) | OUT swing (Vpp) | Against -40 dBc | From |
 |---|---|---|---|---|---|---|---|
-| 1 | 1.8 | -74.99 | -77.95 | -78.05 | 1.8031 | below, for information | model |
-| 2 | 1.8 | -69.74 | -71.92 | -73.78 | 1.8011 | below, for information | model |
-| 5 | 1.8 | -62.57 | -63.67 | -69.08 | 1.8011 | met, stretch met | model |
-| 10 | 1.8 | -43.54 | -57.39 | -43.73 | 1.7978 | below, for information | model |
-| 15 | 1.8 | -34.69 | -54.69 | -34.75 | 1.7626 | above, for information | model |
-| 5 | 0.9 | -69.75 | -70.04 | -81.59 | 0.9007 | below, for information | model |
-| 5 | 2.4 | -58.96 | -60.80 | -63.59 | 2.4009 | below, for information | model |
+| 1 | 1.8 | -73.44 | -75.23 | -78.14 | 1.8031 | below, for information | model |
+| 2 | 1.8 | -67.93 | -69.20 | -73.88 | 1.8011 | below, for information | model |
+| 5 | 1.8 | -60.32 | -60.96 | -68.92 | 1.8011 | met, stretch met | model |
+| 10 | 1.8 | -43.37 | -54.67 | -43.71 | 1.7978 | below, for information | model |
+| 15 | 1.8 | -34.65 | -51.97 | -34.74 | 1.7627 | above, for information | model |
+| 5 | 0.9 | -67.17 | -67.33 | -81.42 | 0.9007 | below, for information | model |
+| 5 | 2.4 | -56.97 | -58.09 | -63.43 | 2.4009 | below, for information | model |
 
 ### ff_cold (3.6 V, 0 °C, IREF 22 uA)
 
 | Frequency (MHz) | Wanted OUT (Vpp) | THD (dBc) | HD2 (dBc) | HD3 (dBc) | OUT swing (Vpp) | Against -40 dBc | From |
 |---|---|---|---|---|---|---|---|
-| 1 | 1.8 | -82.71 | -84.85 | -86.79 | 1.8058 | below, for information | model |
-| 2 | 1.8 | -77.21 | -78.85 | -82.23 | 1.8029 | below, for information | model |
-| 5 | 1.8 | -70.40 | -70.68 | -82.42 | 1.8014 | met, stretch met | model |
-| 10 | 1.8 | -53.08 | -64.36 | -53.42 | 1.8017 | below, for information | model |
-| 15 | 1.8 | -42.22 | -60.59 | -42.29 | 1.8003 | below, for information | model |
-| 5 | 0.9 | -76.80 | -76.87 | -94.71 | 0.9007 | below, for information | model |
-| 5 | 2.4 | -67.50 | -68.00 | -77.16 | 2.4018 | below, for information | model |
+| 1 | 1.8 | -79.45 | -80.35 | -86.74 | 1.8058 | below, for information | model |
+| 2 | 1.8 | -73.68 | -74.34 | -82.17 | 1.8029 | below, for information | model |
+| 5 | 1.8 | -66.08 | -66.18 | -82.59 | 1.8014 | met, stretch met | model |
+| 10 | 1.8 | -52.53 | -59.84 | -53.43 | 1.8017 | below, for information | model |
+| 15 | 1.8 | -42.11 | -56.06 | -42.29 | 1.8003 | below, for information | model |
+| 5 | 0.9 | -72.35 | -72.37 | -94.87 | 0.9007 | below, for information | model |
+| 5 | 2.4 | -63.32 | -63.49 | -77.33 | 2.4018 | below, for information | model |
 
 ## Echo train
 
@@ -94,10 +94,10 @@ The small-signal gain at 5 MHz is 15.098 dB (model).
 | 10 | 48.9558 | 50.1763 | 285.358 | 15.098 | 0.000 | 0.19 | met | model |
 | 11 | 66.5483 | 68.2077 | 387.902 | 15.098 | 0.000 | 0.20 | met | model |
 | 12 | 90.4629 | 92.7210 | 527.309 | 15.098 | 0.000 | 0.22 | met | model |
-| 13 | 122.9713 | 126.0378 | 716.775 | 15.098 | 0.000 | 0.24 | met | model |
-| 14 | 167.1619 | 171.3351 | 974.362 | 15.097 | 0.000 | 0.28 | met | model |
-| 15 | 227.2325 | 232.8995 | 1324.433 | 15.097 | -0.001 | 0.32 | met | model |
-| 16 | 308.8900 | 316.6026 | 1800.282 | 15.097 | -0.001 | 0.38 | met | model |
+| 13 | 122.9713 | 126.0378 | 716.776 | 15.098 | 0.000 | 0.24 | met | model |
+| 14 | 167.1619 | 171.3351 | 974.363 | 15.097 | 0.000 | 0.28 | met | model |
+| 15 | 227.2325 | 232.9001 | 1324.434 | 15.097 | -0.001 | 0.32 | met | model |
+| 16 | 308.8900 | 316.6048 | 1800.301 | 15.097 | -0.001 | 0.38 | met | model |
 
 ### ss_hot (3.0 V, 85 °C, IREF 18 uA)
 
@@ -115,12 +115,12 @@ The small-signal gain at 5 MHz is 15.085 dB (model).
 | 8 | 26.5267 | 27.1940 | 154.431 | 15.085 | 0.000 | 0.17 | met | model |
 | 9 | 36.0593 | 36.9666 | 209.927 | 15.085 | 0.000 | 0.18 | met | model |
 | 10 | 49.0174 | 50.2513 | 285.364 | 15.085 | 0.000 | 0.19 | met | model |
-| 11 | 66.6321 | 68.3091 | 387.909 | 15.085 | 0.000 | 0.20 | met | model |
+| 11 | 66.6321 | 68.3091 | 387.910 | 15.085 | 0.000 | 0.20 | met | model |
 | 12 | 90.5768 | 92.8572 | 527.287 | 15.085 | 0.000 | 0.21 | met | model |
-| 13 | 123.1262 | 126.2239 | 716.766 | 15.085 | 0.000 | 0.23 | met | model |
-| 14 | 167.3724 | 171.5838 | 974.300 | 15.084 | -0.001 | 0.26 | met | model |
-| 15 | 227.5187 | 233.2478 | 1324.307 | 15.083 | -0.002 | 0.30 | met | model |
-| 16 | 309.2790 | 317.0717 | 1799.872 | 15.082 | -0.003 | 0.35 | met | model |
+| 13 | 123.1262 | 126.2239 | 716.768 | 15.085 | 0.000 | 0.23 | met | model |
+| 14 | 167.3724 | 171.5831 | 974.303 | 15.084 | -0.001 | 0.26 | met | model |
+| 15 | 227.5187 | 233.2487 | 1324.291 | 15.083 | -0.002 | 0.30 | met | model |
+| 16 | 309.2790 | 317.0703 | 1799.901 | 15.082 | -0.003 | 0.35 | met | model |
 
 ### ss_cold (3.0 V, 0 °C, IREF 18 uA)
 
@@ -138,12 +138,12 @@ The small-signal gain at 5 MHz is 15.077 dB (model).
 | 8 | 26.5558 | 27.2197 | 154.432 | 15.077 | 0.000 | 0.19 | met | model |
 | 9 | 36.0988 | 37.0010 | 209.927 | 15.077 | 0.000 | 0.20 | met | model |
 | 10 | 49.0711 | 50.2987 | 285.362 | 15.077 | 0.000 | 0.20 | met | model |
-| 11 | 66.7052 | 68.3731 | 387.911 | 15.077 | 0.000 | 0.21 | met | model |
-| 12 | 90.6761 | 92.9424 | 527.304 | 15.077 | 0.000 | 0.23 | met | model |
-| 13 | 123.2611 | 126.3428 | 716.782 | 15.077 | 0.000 | 0.24 | met | model |
-| 14 | 167.5558 | 171.7471 | 974.319 | 15.076 | -0.001 | 0.26 | met | model |
-| 15 | 227.7681 | 233.4677 | 1324.364 | 15.076 | -0.001 | 0.29 | met | model |
-| 16 | 309.6180 | 317.3633 | 1800.080 | 15.075 | -0.002 | 0.33 | met | model |
+| 11 | 66.7052 | 68.3735 | 387.905 | 15.077 | 0.000 | 0.21 | met | model |
+| 12 | 90.6761 | 92.9430 | 527.305 | 15.077 | 0.000 | 0.23 | met | model |
+| 13 | 123.2611 | 126.3439 | 716.774 | 15.077 | 0.000 | 0.24 | met | model |
+| 14 | 167.5558 | 171.7486 | 974.309 | 15.076 | -0.001 | 0.26 | met | model |
+| 15 | 227.7681 | 233.4640 | 1324.375 | 15.076 | -0.001 | 0.29 | met | model |
+| 16 | 309.6180 | 317.3708 | 1800.059 | 15.074 | -0.003 | 0.33 | met | model |
 
 ### ff_cold (3.6 V, 0 °C, IREF 22 uA)
 
@@ -162,26 +162,39 @@ The small-signal gain at 5 MHz is 15.116 dB (model).
 | 9 | 35.9456 | 36.8372 | 209.928 | 15.116 | 0.000 | 0.17 | met | model |
 | 10 | 48.8629 | 50.0737 | 285.361 | 15.116 | 0.000 | 0.18 | met | model |
 | 11 | 66.4221 | 68.0696 | 387.914 | 15.116 | 0.000 | 0.20 | met | model |
-| 12 | 90.2913 | 92.5284 | 527.305 | 15.116 | 0.000 | 0.23 | met | model |
-| 13 | 122.7380 | 125.7800 | 716.787 | 15.116 | 0.000 | 0.27 | met | model |
-| 14 | 166.8447 | 170.9820 | 974.380 | 15.116 | 0.000 | 0.31 | met | model |
-| 15 | 226.8014 | 232.4264 | 1324.513 | 15.115 | 0.000 | 0.38 | met | model |
-| 16 | 308.3040 | 315.9521 | 1800.440 | 15.115 | -0.001 | 0.47 | met | model |
+| 12 | 90.2913 | 92.5285 | 527.304 | 15.116 | 0.000 | 0.23 | met | model |
+| 13 | 122.7380 | 125.7824 | 716.792 | 15.115 | 0.000 | 0.27 | met | model |
+| 14 | 166.8447 | 170.9809 | 974.376 | 15.116 | 0.000 | 0.31 | met | model |
+| 15 | 226.8014 | 232.4250 | 1324.483 | 15.115 | 0.000 | 0.38 | met | model |
+| 16 | 308.3040 | 315.9472 | 1800.403 | 15.115 | -0.001 | 0.47 | met | model |
 
 ## Spot check against the transistors
 
-The point at 5 MHz and 1.8 Vpp at tt is run twice in the same deck, once with the model and once with the extracted lna_core (build/extracted/lna_core.merged.spice), at the same time and each on one thread.
+Each point below is run twice in the same deck, once with the model and once with the extracted lna_core (build/extracted/lna_core.merged.spice), at the same time and each on one thread.
 CPU time is that of the whole ngspice run, from the operating point to the end of the record.
+A model THD more than 3 dB from the transistors' is listed as a miss of the model.
+
+### tt (3.3 V, 27 °C, IREF 20 uA), 5 MHz and 1.8 Vpp
 
 | Core | THD (dBc) | HD2 (dBc) | HD3 (dBc) | OUT swing (Vpp) | CPU time (s) | Wall time (s) | From |
 |---|---|---|---|---|---|---|---|
-| Verilog-A model of lna_core | -65.85 | -66.46 | -74.63 | 1.8013 | 35.36 | 35.38 | model |
-| extracted lna_core | -62.10 | -62.36 | -74.64 | 1.8015 | 66.82 | 66.85 | extracted transistors |
+| Verilog-A model of lna_core | -62.70 | -62.99 | -74.60 | 1.8013 | 22.65 | 22.66 | model |
+| extracted lna_core | -62.10 | -62.36 | -74.64 | 1.8015 | 51.45 | 51.46 | extracted transistors |
 
-The model's THD is 3.75 dB below that of the extracted core at this point.
+The model's THD is 0.60 dB below that of the extracted core at this point.
+
+### ss_hot (3.0 V, 85 °C, IREF 18 uA), 15 MHz and 1.8 Vpp
+
+| Core | THD (dBc) | HD2 (dBc) | HD3 (dBc) | OUT swing (Vpp) | CPU time (s) | Wall time (s) | From |
+|---|---|---|---|---|---|---|---|
+| Verilog-A model of lna_core | -34.71 | -50.95 | -34.82 | 1.7361 | 28.00 | 28.01 | model |
+| extracted lna_core | -27.82 | -42.07 | -28.11 | 1.8366 | 72.67 | 72.70 | extracted transistors |
+
+The model's THD is 6.89 dB below that of the extracted core at this point.
 
 ## Misses
 
-- THD at tt, 15 MHz and 1.8 Vpp is -38.06 dBc, above -40 dBc, where the specification sets no limit (model).
-- THD at ss_hot, 15 MHz and 1.8 Vpp is -34.77 dBc, above -40 dBc, where the specification sets no limit (model).
-- THD at ss_cold, 15 MHz and 1.8 Vpp is -34.69 dBc, above -40 dBc, where the specification sets no limit (model).
+- THD at tt, 15 MHz and 1.8 Vpp is -37.98 dBc, above -40 dBc, where the specification sets no limit (model).
+- THD at ss_hot, 15 MHz and 1.8 Vpp is -34.71 dBc, above -40 dBc, where the specification sets no limit (model).
+- THD at ss_cold, 15 MHz and 1.8 Vpp is -34.65 dBc, above -40 dBc, where the specification sets no limit (model).
+- At ss_hot, 15 MHz and 1.8 Vpp the model's THD of -34.71 dBc is 6.89 dB below the extracted core's -27.82 dBc (model against extracted transistors).
