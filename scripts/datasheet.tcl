@@ -21,8 +21,11 @@ proc printed {folder} {
 }
 
 # values of one figure by corner, over every run folder of the bench (samples and swept parameters)
-proc collect {runs bench name} {
+proc collect {runs bench name {required ""} {seeds_only 0}} {
     global corners
+    if {$required eq ""} {
+        set required $corners
+    }
     set base [file join $runs spec $bench]
     if {![file isdirectory $base]} {
         error "no runs of bench $bench in $runs"
@@ -36,7 +39,7 @@ proc collect {runs bench name} {
                 set corner $candidate
             }
         }
-        if {$corner eq ""} {
+        if {$corner eq "" || ($seeds_only && ![string match *_sample_* $tail])} {
             continue
         }
         set figures [printed $folder]
@@ -44,7 +47,7 @@ proc collect {runs bench name} {
             dict lappend values $corner {*}[dict get $figures $name]
         }
     }
-    foreach corner $corners {
+    foreach corner $required {
         if {![dict exists $values $corner]} {
             error "bench $bench printed no $name at $corner in $runs"
         }
@@ -56,12 +59,12 @@ proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
 }
 
-# three significant digits, whole numbers from 1000 up
+# four significant digits, whole numbers from 1000 up
 proc number {value} {
     if {abs($value) >= 1000.0} {
         return [format "%.0f" $value]
     }
-    return [format "%.3g" $value]
+    return [format "%.4g" $value]
 }
 
 # min and max over the four corners (and seeds), typical at tt (mean of its seeds)
@@ -91,7 +94,7 @@ proc corner_table {runs bench names} {
 # output offset over the seeds: mean, sigma and the largest magnitude at each corner
 proc offset_table {runs} {
     global corners
-    set values [collect $runs ac out_offset_mv]
+    set values [collect $runs ac out_offset_mv "" 1]
     set lines {}
     foreach corner $corners {
         set samples [dict get $values $corner]
@@ -141,7 +144,7 @@ proc runs {config} {
 # or its least or greatest value over every corner and seed for min or max
 proc inline {line} {
     while {[regexp {\{\{(\w+)/(\w+)/(\w+)/(\w+)\}\}} $line token config bench name corner]} {
-        set values [collect [runs $config] $bench $name]
+        set values [collect [runs $config] $bench $name [expr {$corner in {min max} ? "" : [list $corner]}]]
         set all [concat {*}[dict values $values]]
         if {$corner in {min max}} {
             set value [tcl::mathfunc::$corner {*}$all]

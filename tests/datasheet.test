@@ -60,11 +60,11 @@ test figure-row {least, typical and greatest in order} -body {
         ac/ff_cold run.log "f_high_mhz = 62.79"
     }]
     figure_row $base ac f_high_mhz extracted {Upper -3 dB frequency} MHz
-} -result {| Upper -3 dB frequency | 35.8 | 48.5 | 62.8 | MHz | ac | extracted |}
+} -result {| Upper -3 dB frequency | 35.78 | 48.49 | 62.79 | MHz | ac | extracted |}
 
-test number-digits {three significant digits, small and large} -body {
-    list [number 0.003] [number 15.0898] [number 613.1] [number -57.91] [number 0.0]
-} -result {0.003 15.1 613 -57.9 0}
+test number-digits {four significant digits, small and large} -body {
+    list [number 0.003] [number 15.0898] [number 613.14] [number -57.91] [number 0.0] [number 77003.2]
+} -result {0.003 15.09 613.1 -57.91 0 77003}
 
 test expand-unknown {an unknown directive fails} -body {
     expand "@table something"
