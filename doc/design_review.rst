@@ -41,7 +41,7 @@ The last two columns name the bench or test that covers each case and what its r
      - costs CI time
      - The precharge keeps powerup near 20 us. Every transient sets its maximum step, and CI prints the analysis seconds of each bench.
      - CI log
-     - Run. With the extracted core (fingers merged) the mode bench takes 1018 s of analysis over 48 runs, teststep 345 s over 48, openloop 325 s over 4, startup 208 s over 24 and ramp 140 s over 12; every other bench takes under 60 s. A clean clone's .ci/run took 7 min 22 s on 8 cores.
+     - Run. With the extracted core (fingers merged) the mode bench takes 769 s of analysis over 48 runs, the model bench 413 s over its 32 decks, openloop 257 s over 4, teststep 217 s over 48, startup 167 s over 24, overload 130 s over 4 and ramp 96 s over 12; every other bench takes under 60 s. A clean clone's .ci/run took 8 min 39 s on 8 cores (50 CPU-minutes), both planted circuit faults included.
    * - 5
      - Subtracting the input pair's Cgs from Cin cuts the gain to 14.71 dB, because Cgs is bootstrapped in the non-inverting connection.
      - costs gain margin
