@@ -22,10 +22,23 @@ proc seconds {text} {
     error "not a time: $text"
 }
 
+# transducer, idle test inputs and the load
+set bench_parts {
+xtransducer drive inp 0 bvd
+vtestin testin_source 0 dc 0
+rtestin testin_source test_in 50
+vtesten testen_source 0 dc 0
+rtesten testen_source test_en 1k
+cload out 0 5p
+}
+
 # the macro around the core, with 0 V probes in the core's two supply pins;
-# core replaces the core's instance line, for a model in its place
-proc deck {title sources control {core "xcore vdd_amp vdd_bias 0 inp inn out iref rdy lna_core"}} {
-    global root netlist_files
+# core replaces the core's instance line, for a model in its place, and parts replaces bench_parts
+proc deck {title sources control {core "xcore vdd_amp vdd_bias 0 inp inn out iref rdy lna_core"} {parts ""}} {
+    global root netlist_files bench_parts
+    if {$parts eq ""} {
+        set parts $bench_parts
+    }
     set lines [list $title]
     lappend lines ".include $::env(SIGNOFF_HEADER)"
     foreach file $netlist_files {
@@ -38,14 +51,7 @@ vprobe_amp vdd vdd_amp dc 0
 vprobe_bias vdd vdd_bias dc 0} $core {xfb inp inn out vmid 0 fbnet
 xtest vdd 0 test_in test_en inn wake vmid testsw
 xmid vdd 0 vmid vmid
-xwake vdd 0 rdy pwr_ok inp inn out vmid wake test_en wake
-xtransducer drive inp 0 bvd
-vtestin testin_source 0 dc 0
-rtestin testin_source test_in 50
-vtesten testen_source 0 dc 0
-rtesten testen_source test_en 1k
-cload out 0 5p
-}
+xwake vdd 0 rdy pwr_ok inp inn out vmid wake test_en wake} $parts
     lappend lines .control {*}$control "rusage time" .endc .end
     return [join $lines \n]
 }

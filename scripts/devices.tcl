@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval devices {
     # kit devices that end the descent through subcircuits
-    variable primitives {sg13_hv_pmos sg13_hv_nmos sg13_lv_pmos sg13_lv_nmos rppd rhigh rsil cap_cmim cparasitic}
+    variable primitives {sg13_hv_pmos sg13_hv_nmos sg13_lv_pmos sg13_lv_nmos rppd rhigh rsil cap_cmim cparasitic dantenna dpantenna ddnwpsub dpwdnw}
 }
 
 # netlist text
