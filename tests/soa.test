@@ -56,6 +56,11 @@ test macro-unknown {a device of an unknown kind fails} -body {
     amp soa_unknown.spice
 } -returnCodes error -result {xamp.xq1: device of unknown kind npn13g2}
 
+test macro-short-device {a MOS line with three nets fails} -body {
+    set subckts [devices::read_subckts [list ".subckt amp VDD VSS IN OUT\nXM1 OUT IN VSS sg13_hv_nmos w=1u l=0.45u\n.ends"]]
+    soa::macro $subckts "soa test\nxamp vdd 0 in out amp" amp
+} -returnCodes error -result {xamp.xm1: sg13_hv_nmos has 4 terminals, given 3}
+
 test macro-empty {a netlist without devices fails} -body {
     amp soa_wiring.spice
 } -returnCodes error -result {xamp (amp) yields no devices}
