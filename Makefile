@@ -7,7 +7,7 @@ LAYOUT := build/layout/lna_core.gds
 EXTRACTED := build/extracted/lna_core.merged.spice
 CELLS := ota_fc ota_ab comp bias fbnet testsw vmid wake
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := ac noise loop startup margin thd power teststep echo powerup ramp mode psrr model
+BENCHES := ac noise loop startup margin thd power teststep echo powerup ramp mode testecho psrr overload model
 MODEL := build/model/lna_ota.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

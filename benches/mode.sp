@@ -1,8 +1,7 @@
-mode: the tester's sequence from power-up, then a full-scale echo
+mode: the tester's sequence from power-up, INP on its wafer pad
 .include ../spice/cowrie_echo.spice
 .include ../spice/lna_core.spice
 .include parts.spice
-.param amplitude=0.1
 
 xsupply vdd 0 supply ramped=1 tramp=10u
 xiref iref 0 iref_source ramped=1 tramp=10u
@@ -15,28 +14,18 @@ rtesten testen_source test_en 1k
 vtestin testin_source 0 dc 0 pwl(0 0 13u 0 13.005u 0.1)
 rtestin testin_source test_in 50
 
-* 12 cycles of echo from 18 us
-xtransducer drive inp 0 bvd
-vburst drive burst_end dc 0 ac 1 sin(0 {amplitude} 5e6 18u)
-vburst_end burst_end 0 dc 0 sin(0 {-amplitude} 5e6 20.4u)
+cpad inp 0 1p
 xdut inp out test_in test_en iref pwr_ok vdd 0 cowrie_echo
 cload out 0 5p
 
 .control
-save v(inp) v(out) v(xdut.vmid) v(test_in) v(test_en) v(vdd)
+save v(inp) v(out) v(xdut.vmid) v(test_in) v(test_en)
 op
 echo opcheck vmid $&v(xdut.vmid)
 echo opcheck inp $&v(inp)
 echo opcheck out $&v(out)
 
-* source amplitude for 1.8 Vpp at OUT
-ac lin 1 5e6 5e6
-let source_peak = 0.9 / mag(v(out))
-alterparam amplitude = $&source_peak
-reset
-save v(inp) v(out) v(xdut.vmid) v(test_in) v(test_en) v(vdd)
-
-tran 1n 21u 0 2n
+tran 1n 17.5u 0 2n
 let offset = v(out) - v(xdut.vmid)
 
 * step read 150 ns after the edge's midpoint
@@ -54,17 +43,6 @@ let entry_mv = 1e3 * abs(entry)
 let exit_mv = 1e3 * abs(exit)
 echo entry_offset_mv = $&entry_mv
 echo exit_offset_mv = $&exit_mv
-
-meas tran out_pp pp v(out) from=19.2u to=20u
-meas tran inp_pp pp v(inp) from=19.2u to=20u
-let gain_db = 20 * log10(out_pp / inp_pp)
-echo echo_gain_db = $&gain_db
-meas tran out_high max v(out) from=18u to=21u
-meas tran out_low min v(out) from=18u to=21u
-meas tran supply min v(vdd) from=18u to=21u
-let headroom = (supply - out_high) lt out_low
-let headroom_v = headroom * (supply - out_high) + (1 - headroom) * out_low
-echo echo_headroom_v = $&headroom_v
 wrdata mode.dat v(out) v(xdut.vmid) v(test_en) v(test_in) v(inp)
 rusage time
 .endc

@@ -1,4 +1,4 @@
-teststep: output step for a 100 mV TEST_IN step, read 150 ns after the edge
+teststep: output step for a 100 mV TEST_IN step, read 150 ns after the edge, and the normal-mode feedthrough
 .include ../spice/cowrie_echo.spice
 .include ../spice/lna_core.spice
 .include parts.spice
@@ -8,7 +8,7 @@ xsupply vdd 0 supply ramped=0
 xiref iref 0 iref_source ramped=0
 vpwrok pwrok_source 0 dc {vdd}
 rpwrok pwrok_source pwr_ok 1k
-vtestin testin_source 0 dc 0 pwl(0 0 100n 0 105n 0.1)
+vtestin testin_source 0 dc 0 ac 1 pwl(0 0 100n 0 105n 0.1)
 rtestin testin_source test_in 50
 vtesten testen_source 0 dc {vdd}
 rtesten testen_source test_en 1k
@@ -26,14 +26,18 @@ echo opcheck out $&v(out)
 tran 0.5n 300n 0 0.5n
 wrdata step_test.dat v(test_in) v(out)
 
-* the same step with TEST_EN low
+* TEST_IN to OUT with TEST_EN low, over the band
 alter vtesten dc=0
 op
 echo opcheck vmid $&v(xdut.vmid)
 echo opcheck inp $&v(inp)
 echo opcheck out $&v(out)
-tran 0.5n 300n 0 0.5n
-wrdata step_normal.dat v(test_in) v(out)
+ac dec 20 10k 20meg
+let feedthrough = db(v(out) / v(test_in))
+meas ac feedthrough_peak max feedthrough from=20k to=15meg
+meas ac feedthrough_5mhz find feedthrough at=5meg
+echo feedthrough_db = $&feedthrough_peak
+echo feedthrough_5mhz_db = $&feedthrough_5mhz
 rusage time
 .endc
 .end

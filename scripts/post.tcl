@@ -27,13 +27,10 @@ proc thd_figures {{file thd.dat}} {
 }
 
 proc teststep_figures {} {
-    foreach {mode file} {test step_test.dat normal step_normal.dat} {
-        set rows [measure::read_table [data $file] 3]
-        dict set ratio $mode [measure::step_ratio [measure::column $rows 0] \
-            [measure::column $rows 1] [measure::column $rows 2] -1.0 150e-9]
-    }
-    puts [format "error_pct = %.3f" [expr {[dict get $ratio test] - 100.0}]]
-    puts [format "feedthrough_pct = %.4g" [expr {abs([dict get $ratio normal])}]]
+    set rows [measure::read_table [data step_test.dat] 3]
+    set ratio [measure::step_ratio [measure::column $rows 0] [measure::column $rows 1] \
+        [measure::column $rows 2] -1.0 150e-9]
+    puts [format "error_pct = %.3f" [expr {$ratio - 100.0}]]
 }
 
 set bench [lindex $argv 0]
@@ -41,7 +38,7 @@ if {[catch {
     set log [measure::read_file [data run.log]]
     measure::opcheck $log
     switch -- $bench {
-        ac - noise - power - echo - powerup - ramp - mode - psrr - overload {}
+        ac - noise - power - echo - powerup - ramp - mode - testecho - psrr - overload {}
         loop { loop_figures }
         thd { thd_figures }
         openloop { thd_figures openloop.dat }

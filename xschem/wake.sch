@@ -43,10 +43,9 @@ C {devices/lab_pin.sym} 0 210 0 0 {name=l18 lab=DELAY}
 T {1.1 MOhm, about 1 us with Cdly at tt} 40 170 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=Cdly model=cap_cmim w=23.4e-6 l=23.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l19 lab=DELAY}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l20 lab=VDD}
-T {0.8 pF returned to VDD, not VSS, so that DELAY
-follows the supply from 0 V and WAKE is high
-during any ramp} 40 290 0 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 330 0 0 {name=l20 lab=VSS}
+T {0.8 pF on VSS, where DELAY rests once awake,
+so that a supply dip cannot push it below VSS} 40 290 0 0 0 0.2 0.2 {}
 T {schmitt trigger} 700 -360 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=Mtp1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -330 0 0 {name=l21 lab=VDD}
@@ -247,3 +246,81 @@ C {devices/lab_pin.sym} 1280 2670 0 0 {name=l1428 lab=PRE_N}
 C {devices/lab_pin.sym} 1240 2700 0 0 {name=l1429 lab=EF}
 C {devices/lab_pin.sym} 1280 2730 0 0 {name=l1430 lab=VSS}
 C {devices/lab_pin.sym} 1280 2700 0 0 {name=l1431 lab=VSS}
+T {fast assertion} 0 500 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=Mnb_p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l2001 lab=NAND_B}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l2002 lab=NAND}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l2003 lab=VDD}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l2004 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=Mnb_n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 570 0 0 {name=l2005 lab=NAND_B}
+C {devices/lab_pin.sym} 400 600 0 0 {name=l2006 lab=NAND}
+C {devices/lab_pin.sym} 440 630 0 0 {name=l2007 lab=VSS}
+C {devices/lab_pin.sym} 440 600 0 0 {name=l2008 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 600 0 0 {name=Mfast l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 630 0 0 {name=l2009 lab=DELAY}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l2010 lab=NAND_B}
+C {devices/lab_pin.sym} 860 570 0 0 {name=l2011 lab=VDD}
+C {devices/lab_pin.sym} 860 600 0 0 {name=l2012 lab=VDD}
+T {charges Cdly within about 10 ns, so WAKE rises
+as soon as PWR_OK or RDY falls. Only the
+release waits for Rdly} 880 640 0 0 0 0.2 0.2 {}
+T {edge clamps} 0 3000 0 0 0 0.3 0.3 {}
+T {ER and EF touch only a plate, a resistor and gates, so the edge of the
+wrong sense would push them to -VDD. Each has an NMOS clamp, held on
+from about 1 us after the previous edge until its own edge has passed} 0 3030 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 3150 0 0 {name=Rdel w=0.5e-6 l=1000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 3120 0 0 {name=l2013 lab=TEST_EN}
+C {devices/lab_pin.sym} 0 3180 0 0 {name=l2014 lab=DEL}
+T {2.7 MOhm} 40 3140 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 3150 0 0 {name=Cdel model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3120 0 0 {name=l2015 lab=DEL}
+C {devices/lab_pin.sym} 420 3180 0 0 {name=l2016 lab=VSS}
+T {1.4 us. On VSS, where DEL rests in normal mode} 460 3140 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 840 3150 0 0 {name=Rdelb w=0.5e-6 l=1000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 840 3120 0 0 {name=l2017 lab=TEN_B}
+C {devices/lab_pin.sym} 840 3180 0 0 {name=l2018 lab=DELB}
+C {sg13g2_pr/cap_cmim.sym} 1260 3150 0 0 {name=Cdelb model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 3120 0 0 {name=l2019 lab=DELB}
+C {devices/lab_pin.sym} 1260 3180 0 0 {name=l2020 lab=VDD}
+T {on VDD, where DELB rests in normal mode} 1300 3140 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3400 0 0 {name=Mclf_p l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3430 0 0 {name=l2021 lab=CLF}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=l2022 lab=DEL}
+C {devices/lab_pin.sym} 20 3370 0 0 {name=l2023 lab=VDD}
+C {devices/lab_pin.sym} 20 3400 0 0 {name=l2024 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3400 0 0 {name=Mclf_n l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 3370 0 0 {name=l2025 lab=CLF}
+C {devices/lab_pin.sym} 400 3400 0 0 {name=l2026 lab=DEL}
+C {devices/lab_pin.sym} 440 3430 0 0 {name=l2027 lab=VSS}
+C {devices/lab_pin.sym} 440 3400 0 0 {name=l2028 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3400 0 0 {name=Mclr_p l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 3430 0 0 {name=l2029 lab=CLR}
+C {devices/lab_pin.sym} 820 3400 0 0 {name=l2030 lab=DELB}
+C {devices/lab_pin.sym} 860 3370 0 0 {name=l2031 lab=VDD}
+C {devices/lab_pin.sym} 860 3400 0 0 {name=l2032 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3400 0 0 {name=Mclr_n l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 3370 0 0 {name=l2033 lab=CLR}
+C {devices/lab_pin.sym} 1240 3400 0 0 {name=l2034 lab=DELB}
+C {devices/lab_pin.sym} 1280 3430 0 0 {name=l2035 lab=VSS}
+C {devices/lab_pin.sym} 1280 3400 0 0 {name=l2036 lab=VSS}
+T {long channels for the slow DEL and DELB edges} 40 3450 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3400 0 0 {name=Mclr l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 3370 0 0 {name=l2037 lab=ER}
+C {devices/lab_pin.sym} 1660 3400 0 0 {name=l2038 lab=CLR}
+C {devices/lab_pin.sym} 1700 3430 0 0 {name=l2039 lab=VSS}
+C {devices/lab_pin.sym} 1700 3400 0 0 {name=l2040 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3400 0 0 {name=Mclf l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 3370 0 0 {name=l2041 lab=EF}
+C {devices/lab_pin.sym} 2080 3400 0 0 {name=l2042 lab=CLF}
+C {devices/lab_pin.sym} 2120 3430 0 0 {name=l2043 lab=VSS}
+C {devices/lab_pin.sym} 2120 3400 0 0 {name=l2044 lab=VSS}
+T {sink the 0.36 mA of a 5 ns
+edge within 0.2 V of VSS} 1720 3450 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 20 0 0 {name=Mdivoff l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -10 0 0 {name=l2045 lab=DIVMID}
+C {devices/lab_pin.sym} 2680 20 0 0 {name=l2046 lab=WAKE_N}
+C {devices/lab_pin.sym} 2720 50 0 0 {name=l2047 lab=VSS}
+C {devices/lab_pin.sym} 2720 20 0 0 {name=l2048 lab=VSS}
+T {holds the string at VSS
+while WAKE is low} 2740 60 0 0 0 0.2 0.2 {}
