@@ -48,8 +48,3 @@ C {sg13g2_pr/cap_cmim.sym} 720 600 0 0 {name=Cc_n4 model=cap_cmim w=22.4u l=22.4
 C {devices/lab_pin.sym} 720 570 0 0 {name=l19 lab=GN}
 C {devices/lab_pin.sym} 720 630 0 0 {name=l20 lab=ZN}
 T {matched unit} 760 640 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0 870 0 0 {name=lw1a lab=ZP}
-C {devices/lab_pin.sym} 0 930 0 0 {name=lw1b lab=VSS}
-C {devices/lab_pin.sym} 120 870 0 0 {name=lw2a lab=ZN}
-C {devices/lab_pin.sym} 120 930 0 0 {name=lw2b lab=VSS}

@@ -75,16 +75,3 @@ C {devices/lab_pin.sym} 1960 300 0 0 {name=l40 lab=VBPF}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l41 lab=VBPF}
 C {devices/lab_pin.sym} 2000 300 0 0 {name=l42 lab=RP}
 T {Mfloat_p at 0.8 of its width} 2020 340 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0 570 0 0 {name=lw1a lab=OUT}
-C {devices/lab_pin.sym} 0 630 0 0 {name=lw1b lab=VSS}
-C {devices/lab_pin.sym} 120 570 0 0 {name=lw2a lab=VBNF}
-C {devices/lab_pin.sym} 120 630 0 0 {name=lw2b lab=VSS}
-C {devices/lab_pin.sym} 240 570 0 0 {name=lw3a lab=VBPF}
-C {devices/lab_pin.sym} 240 630 0 0 {name=lw3b lab=VSS}
-C {devices/lab_pin.sym} 360 570 0 0 {name=lw4a lab=RN}
-C {devices/lab_pin.sym} 360 630 0 0 {name=lw4b lab=VSS}
-C {devices/lab_pin.sym} 480 570 0 0 {name=lw5a lab=RP}
-C {devices/lab_pin.sym} 480 630 0 0 {name=lw5b lab=VSS}
-C {devices/lab_pin.sym} 600 570 0 0 {name=lw6a lab=SP}
-C {devices/lab_pin.sym} 600 630 0 0 {name=lw6b lab=VSS}

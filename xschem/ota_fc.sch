@@ -125,27 +125,6 @@ C {devices/lab_pin.sym} 280 900 0 0 {name=l70 lab=XL}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l71 lab=TR}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l72 lab=VDD}
 T {240 uA, VSD 0.45 V against VDSAT 0.26 V} 340 940 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 1040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=lw1a lab=TAIL}
-C {devices/lab_pin.sym} 0 1130 0 0 {name=lw1b lab=VSS}
-C {devices/lab_pin.sym} 120 1070 0 0 {name=lw2a lab=FL}
-C {devices/lab_pin.sym} 120 1130 0 0 {name=lw2b lab=VSS}
-C {devices/lab_pin.sym} 240 1070 0 0 {name=lw3a lab=FR}
-C {devices/lab_pin.sym} 240 1130 0 0 {name=lw3b lab=VSS}
-C {devices/lab_pin.sym} 360 1070 0 0 {name=lw4a lab=GP}
-C {devices/lab_pin.sym} 360 1130 0 0 {name=lw4b lab=VSS}
-C {devices/lab_pin.sym} 480 1070 0 0 {name=lw5a lab=GN}
-C {devices/lab_pin.sym} 480 1130 0 0 {name=lw5b lab=VSS}
-C {devices/lab_pin.sym} 600 1070 0 0 {name=lw6a lab=XL}
-C {devices/lab_pin.sym} 600 1130 0 0 {name=lw6b lab=VSS}
-C {devices/lab_pin.sym} 720 1070 0 0 {name=lw7a lab=TL}
-C {devices/lab_pin.sym} 720 1130 0 0 {name=lw7b lab=VSS}
-C {devices/lab_pin.sym} 840 1070 0 0 {name=lw8a lab=TR}
-C {devices/lab_pin.sym} 840 1130 0 0 {name=lw8b lab=VSS}
-C {devices/lab_pin.sym} 960 1070 0 0 {name=lw9a lab=SL}
-C {devices/lab_pin.sym} 960 1130 0 0 {name=lw9b lab=VSS}
-C {devices/lab_pin.sym} 1080 1070 0 0 {name=lw10a lab=SR}
-C {devices/lab_pin.sym} 1080 1130 0 0 {name=lw10b lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1300 0 0 {name=Menable l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1270 0 0 {name=l400 lab=TAILD}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l401 lab=HOLD}
