@@ -65,10 +65,15 @@ C {sg13g2_pr/rhigh.sym} 1100 200 0 0 {name=Rbottom w=0.5e-6 l=710e-6 model=rhigh
 C {devices/lab_pin.sym} 1100 170 0 0 {name=l29 lab=VTC}
 C {devices/lab_pin.sym} 1100 230 0 0 {name=l30 lab=VSS}
 T {same as Rtop} 1140 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 100 0 0 {name=Cvtc model=cap_cmim w=48.2e-6 l=48.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 100 0 0 {name=Cvtc model=cap_cmim w=34.1e-6 l=34.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 70 0 0 {name=l31 lab=VTC}
 C {devices/lab_pin.sym} 1400 130 0 0 {name=l32 lab=VSS}
-T {3.5 pF, about 4 us with the divider} 1440 140 0 0 0.2 0.2 {}
+T {3.5 pF in two halves, about 4 us with the divider.
+The half on VDD makes VTC follow VDD/2 through a
+supply dip, where one on VSS left it 0.5 V above VDD} 1440 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=Cvtc_top model=cap_cmim w=34.1e-6 l=34.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 270 0 0 {name=l31t lab=VTC}
+C {devices/lab_pin.sym} 1400 330 0 0 {name=l32t lab=VDD}
 T {estimated wire loads} 1680 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=Cwtc model=cparasitic C=60f spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l33 lab=TC}
