@@ -38,7 +38,7 @@ if {[catch {
     set log [measure::read_file [data run.log]]
     measure::opcheck $log
     switch -- $bench {
-        ac - noise - power - echo - powerup - ramp - mode - testecho - psrr - overload {}
+        ac - noise - power - echo - powerup - ramp - mode - testecho - toggle - psrr - overload {}
         loop { loop_figures }
         thd { thd_figures }
         openloop { thd_figures openloop.dat }
