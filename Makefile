@@ -124,5 +124,6 @@ datasheet: $(NETLISTS) $(EXTRACTED) $(MODEL) doc/lna_core.png
 	done
 	signoff sim signoff/cowrie_echo.toml powerup --corner tt --out build/datasheet/powerup -j 4
 	signoff sim signoff/cowrie_echo.toml ac --corner $(DATASHEET_CORNERS) --samples 12 --out build/datasheet/offset -j 4
+	signoff sim signoff/cowrie_echo.toml toggle --corner tt --out build/datasheet/toggle -j 1
 	tclsh scripts/plots.tcl build/datasheet $(THD_TABLE) doc/plots
 	tclsh scripts/datasheet.tcl doc/datasheet.in doc/datasheet.md $(RUN_COMMIT)

@@ -133,8 +133,8 @@ proc runs {config} {
         cowrie_echo - lna_core {
             return [file join $root build signoff $config]
         }
-        offset {
-            return [file join $root build datasheet offset]
+        offset - toggle {
+            return [file join $root build datasheet $config]
         }
     }
     error "unknown run set '$config'"
