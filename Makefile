@@ -5,6 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/lna_core.gds
 EXTRACTED := build/extracted/lna_core.merged.spice
+FINGERS := build/extracted/lna_core.fingers.spice
+# signoff's own folder for Magic's run of layout/extract.toml, whose flat layout and netlist name the wells' nodes
+MAGIC_RUN := build/signoff/extract.extract.lna_core/cells/lna_core
 CELLS := ota_fc ota_ab comp bias fbnet testsw vmid wake
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := ac noise loop startup margin thd power teststep echo powerup ramp mode psrr model
@@ -27,14 +30,21 @@ $(LAYOUT): layout/lna_core.tcl layout/gds_fixup.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@grep -q 'rppd cells fixed' build/layout/magic.log || { echo "layout: no GDS fix-up in build/layout/magic.log"; exit 1; }
 
-# parallel fingers merged back, so that benches run near the schematic's speed
-extract: $(EXTRACTED)
+# parallel fingers merged back (the signed-off form, near the schematic's speed) and Magic's fingers apart,
+# both with each n-well's junction capacitance, which Magic does not extract
+extract: $(EXTRACTED) $(FINGERS)
 
-$(EXTRACTED): $(LAYOUT) $(NETLISTS) spice/lna_core.spice scripts/merge_fingers.tcl layout/extract.toml
+$(EXTRACTED) $(FINGERS) &: $(LAYOUT) $(NETLISTS) spice/lna_core.spice scripts/merge_fingers.tcl scripts/wells.tcl \
+		layout/wells.py layout/well_bias.txt layout/extract.toml
 	signoff extract layout/extract.toml lna_core
 	@mkdir -p build/magic_extract
 	cp build/extracted/lna_core.spice build/magic_extract/lna_core.spice
-	tclsh scripts/merge_fingers.tcl build/magic_extract/lna_core.spice $@
+	cp $(MAGIC_RUN)/flat.gds $(MAGIC_RUN)/flat.spice build/magic_extract/
+	tclsh scripts/wells.tcl measure $(LAYOUT) build/magic_extract layout/well_bias.txt build/magic_extract/wells.spice > build/extracted/wells.log
+	@cat build/extracted/wells.log
+	tclsh scripts/merge_fingers.tcl build/magic_extract/lna_core.spice build/magic_extract/lna_core.merged.spice
+	tclsh scripts/wells.tcl insert build/magic_extract/lna_core.merged.spice build/magic_extract/wells.spice $(EXTRACTED)
+	tclsh scripts/wells.tcl insert build/magic_extract/lna_core.spice build/magic_extract/wells.spice $(FINGERS)
 
 # the Verilog-A model; generic code, because OpenVAF tunes for the build machine's CPU otherwise
 model: $(MODEL)
