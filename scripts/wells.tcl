@@ -7,7 +7,7 @@ namespace eval wells {
 
 # kit card expressions
 
-# xds is the well's distance to a neighbouring well, zero for a lone one; Tcl divides integers as integers, so every literal becomes a double
+# xds (distance to a neighbouring well) is zero for a lone well. Every literal becomes a double, because Tcl divides integers as integers.
 proc wells::evaluate {text {names {}}} {
     set names [dict merge {xds 0.0 mf 1.0} $names]
     set rest [string trim [string trim $text] ']
@@ -39,7 +39,7 @@ proc wells::evaluate {text {names {}}} {
     return $value
 }
 
-# the capacitive diodes of the kit's well diode: a list of {area pj cj mj vj cjsw mjsw php}, area and pj as expressions
+# capacitive diodes of the well diode, each a dict of cj mj vj cjsw mjsw php and the area and pj expressions
 proc wells::junction {text {subckt ddnwpsub}} {
     set inside 0
     set depth 0
@@ -233,7 +233,7 @@ proc wells::net_names {magic named} {
     return $names
 }
 
-# one row per net: net wells area perimeter bias capacitance
+# one row per net, each well with its own corner term
 proc wells::table {diodes wells nodes names bias} {
     set rows {}
     foreach well $wells node $nodes {
