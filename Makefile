@@ -123,7 +123,7 @@ RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
 # --samples 0 runs teststep without its mismatch samples, so that every plot shows the nominal design;
 # the tables come from the last make signoff, which must have run on the same tree
 .PHONY: datasheet
-datasheet: $(NETLISTS) $(EXTRACTED) $(MODEL) doc/lna_core.png
+datasheet: $(NETLISTS) $(EXTRACTED) $(FINGERS) $(MODEL) doc/lna_core.png
 	@test -r $(THD_TABLE) || { echo "datasheet: no $(THD_TABLE); the THD plots need the Verilog-A model's long THD run"; exit 1; }
 	@for config in cowrie_echo lna_core; do \
 		test -r build/signoff/$$config/spec/values.csv || { echo "datasheet: no signoff run of $$config; run make signoff first"; exit 1; }; \
@@ -135,5 +135,6 @@ datasheet: $(NETLISTS) $(EXTRACTED) $(MODEL) doc/lna_core.png
 	signoff sim signoff/cowrie_echo.toml powerup --corner tt --out build/datasheet/powerup -j 4
 	signoff sim signoff/cowrie_echo.toml ac --corner $(DATASHEET_CORNERS) --samples 12 --out build/datasheet/offset -j 4
 	signoff sim signoff/cowrie_echo.toml toggle --corner tt --out build/datasheet/toggle -j 1
+	signoff sim signoff/cowrie_echo.toml noise -D form=fingers --corner $(DATASHEET_CORNERS) --out build/datasheet/fingers -j 4
 	tclsh scripts/plots.tcl build/datasheet $(THD_TABLE) doc/plots
 	tclsh scripts/datasheet.tcl doc/datasheet.in doc/datasheet.md $(RUN_COMMIT)

@@ -133,7 +133,7 @@ proc runs {config} {
         cowrie_echo - lna_core {
             return [file join $root build signoff $config]
         }
-        offset - toggle {
+        offset - toggle - fingers {
             return [file join $root build datasheet $config]
         }
     }
