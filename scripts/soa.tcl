@@ -367,13 +367,14 @@ proc soa::sequence {name vdd} {
     set parts $bench_parts
     switch -- $name {
         powerup {
-            # 10 us ramp, PWR_OK after it, then the dip to 1.0 V with PWR_OK low; PWR_OK falls as
-            # the dip begins, because a supervisor's output cannot stand above the falling supply
+            # 10 us ramp, PWR_OK after it, then the dip to 1.0 V with PWR_OK low from 0.1 us into it;
+            # PWR_OK is held below VDD, because a supervisor's output cannot stand above its supply
             set sources [list \
                 "vsource source 0 dc $vdd pwl(0 0 10u $vdd 20u $vdd 20.2u $low 25.2u $low 26.2u $vdd)" \
                 "rsource source vdd 0.2" \
                 "xiref iref 0 iref_source ramped=1 tramp=10u" \
-                "vpwrok pwrok_source 0 dc $vdd pwl(0 0 10u 0 10.005u $vdd 20u $vdd 20.005u 0 26.2u 0 26.205u $vdd)" \
+                "vpwrok pwrok_level 0 dc $vdd pwl(0 0 10u 0 10.005u $vdd 20.1u $vdd 20.105u 0 26.2u 0 26.205u $vdd)" \
+                "bpwrok pwrok_source 0 v = min(v(pwrok_level), v(vdd))" \
                 "rpwrok pwrok_source pwr_ok 1k" \
                 "vdrive drive 0 dc 0"]
             set before {}
