@@ -367,18 +367,27 @@ proc soa::sequence {name vdd} {
     set parts $bench_parts
     switch -- $name {
         powerup {
-            # 10 us ramp, PWR_OK after it, then the dip to 1.0 V with PWR_OK low from 0.1 us into it;
-            # PWR_OK is held below VDD, because a supervisor's output cannot stand above its supply
+            # 10 us ramp, PWR_OK after it, then a dip to 1.0 V at the datasheet's fastest fall of
+            # 1 V/us; the supervisor drops PWR_OK as VDD passes 2.7 V and raises it 1 us after
+            # the supply is back. PWR_OK is held below VDD, as a supervisor's output would be
+            set slope 1e6
+            set fall [expr {($vdd - $low) / $slope}]
+            set start 20e-6
+            set warn [expr {$start + max(0.0, $vdd - 2.7) / $slope}]
+            set bottom [expr {$start + $fall}]
+            set rise [expr {$bottom + 5e-6}]
+            set back [expr {$rise + $fall}]
+            set ok [expr {$back + 1e-6}]
             set sources [list \
-                "vsource source 0 dc $vdd pwl(0 0 10u $vdd 20u $vdd 20.2u $low 25.2u $low 26.2u $vdd)" \
+                "vsource source 0 dc $vdd pwl(0 0 10u $vdd $start $vdd $bottom $low $rise $low $back $vdd)" \
                 "rsource source vdd 0.2" \
                 "xiref iref 0 iref_source ramped=1 tramp=10u" \
-                "vpwrok pwrok_level 0 dc $vdd pwl(0 0 10u 0 10.005u $vdd 20.1u $vdd 20.105u 0 26.2u 0 26.205u $vdd)" \
+                "vpwrok pwrok_level 0 dc $vdd pwl(0 0 10u 0 10.005u $vdd $warn $vdd [expr {$warn + 5e-9}] 0 $ok 0 [expr {$ok + 5e-9}] $vdd)" \
                 "bpwrok pwrok_source 0 v = min(v(pwrok_level), v(vdd))" \
                 "rpwrok pwrok_source pwr_ok 1k" \
                 "vdrive drive 0 dc 0"]
             set before {}
-            set tran "tran 5n 32u 0 5n"
+            set tran "tran 5n [format %.3g [expr {$ok + 5e-6}]] 0 5n"
         }
         mode {
             # the tester's sequence with INP on the wafer pad
