@@ -628,16 +628,16 @@ proc draw_ota_ab {} {
         Mrepp_out   {kind pmos w 10 l 0.5 nf 2  d RP   g RP   s VDD  b VDD}
         Mrepp_float {kind pmos w 8  l 0.5 nf 2  d VBPF g VBPF s RP   b RP}
         Rrepp       {kind rppd w 5  l 28.5 r1 SP  r2 VSS b VSS}
-        Rz_p        {kind rppd w 4  l 6   r1 OUT r2 ZP  b VSS}
-        Rz_n        {kind rppd w 4  l 6   r1 OUT r2 ZN  b VSS}
-        Cc_p1       {kind cmim w 22.4 l 22.4 top GP bot ZP}
-        Cc_p2       {kind cmim w 22.4 l 22.4 top GP bot ZP}
-        Cc_p3       {kind cmim w 22.4 l 22.4 top GP bot ZP}
-        Cc_p4       {kind cmim w 22.4 l 22.4 top GP bot ZP}
-        Cc_n1       {kind cmim w 22.4 l 22.4 top GN bot ZN}
-        Cc_n2       {kind cmim w 22.4 l 22.4 top GN bot ZN}
-        Cc_n3       {kind cmim w 22.4 l 22.4 top GN bot ZN}
-        Cc_n4       {kind cmim w 22.4 l 22.4 top GN bot ZN}
+        Rz_p        {kind rppd w 4  l 6   r1 GP  r2 ZP  b VSS}
+        Rz_n        {kind rppd w 4  l 6   r1 GN  r2 ZN  b VSS}
+        Cc_p1       {kind cmim w 22.4 l 22.4 top ZP bot OUT}
+        Cc_p2       {kind cmim w 22.4 l 22.4 top ZP bot OUT}
+        Cc_p3       {kind cmim w 22.4 l 22.4 top ZP bot OUT}
+        Cc_p4       {kind cmim w 22.4 l 22.4 top ZP bot OUT}
+        Cc_n1       {kind cmim w 22.4 l 22.4 top ZN bot OUT}
+        Cc_n2       {kind cmim w 22.4 l 22.4 top ZN bot OUT}
+        Cc_n3       {kind cmim w 22.4 l 22.4 top ZN bot OUT}
+        Cc_n4       {kind cmim w 22.4 l 22.4 top ZN bot OUT}
     }
 
     # floorplan: capacitor array rows (top first), then device columns {pmos nmos}
@@ -656,8 +656,8 @@ proc draw_ota_ab {} {
         Rrepp {r1 L}
     }
     set tracks {SP OUT ZN ZP GN GP VBPF VBNF}
-    set cap_channel_a {GP GN}
-    set cap_channel_c {GN GP}
+    set cap_channel_a {ZP ZN}
+    set cap_channel_c {ZN ZP}
     set bottom_pins {VBP1 VBN1}
     set wide {OUT 1.0}
 
@@ -785,8 +785,8 @@ proc draw_ota_ab {} {
     set array_h [expr {$chan_c + $cap_h + $chan_b + $cap_h + $chan_a}]
 
     # column x positions
-    set trunk_gp 2.0
-    set trunk_gn 3.25
+    set trunk_zp 2.0
+    set trunk_zn 3.25
     set trunk_w 0.5
     set cap_x0 4.5
     set cap_x1 [expr {$cap_x0 + $ncap*$cap_w + ($ncap - 1)*$cap_gap}]
@@ -868,7 +868,9 @@ proc draw_ota_ab {} {
     }
     set cha_xmax {}
     set chc_xmax {}
-    set zx [dict create ZP $dev_x0 ZN $dev_x0]
+    set bus_y [expr {([dict get $track_y ZN] + [dict get $track_y ZP])/2.0}]
+    set bus_w 2.0
+    set bus_x0 $dev_x0
     set r 0
     foreach row $cap_rows cy [list $row1_cy $row2_cy] {
         set j 0
@@ -898,28 +900,33 @@ proc draw_ota_ab {} {
             ab::cutat via4 $cx $ty 0.7 0.7 0.1
             ab::cutat via3 $cx $ty 0.7 0.7 0.1
 
-            # bottom plate into the middle channel
-            set by [dict get $track_y $bot]
+            # bottom plate onto the output bus in the middle channel
             if {$r == 0} {
                 set bx [expr {$cx - 6.0}]
                 set ystart [expr {$cy - $half + 0.5}]
-                set yend [expr {$by - 1.0}]
+                set yend [expr {$bus_y - $bus_w/2.0}]
             } else {
                 set bx [expr {$cx + 6.0}]
                 set ystart [expr {$cy + $half - 0.5}]
-                set yend [expr {$by + 1.0}]
+                set yend [expr {$bus_y + $bus_w/2.0}]
             }
             ab::rect metal5 [expr {$bx - 1.0}] $ystart [expr {$bx + 1.0}] $yend
-            ab::cutat via4 $bx $by 0.7 0.7 0.1
-            ab::cutat via3 $bx $by 0.7 0.7 0.1
-            dict set zx $bot [expr {min([dict get $zx $bot], $bx - 1.0)}]
+            set bus_x0 [expr {min($bus_x0, $bx - 1.0)}]
             incr j
         }
         incr r
     }
 
-    # gate trunks at the left edge
-    foreach net {GP GN} tx [list $trunk_gp $trunk_gn] {
+    # output bus down to the OUT track
+    set drop_x [expr {$dev_x0 + 1.0}]
+    set out_y [dict get $track_y OUT]
+    ab::rect metal5 $bus_x0 [expr {$bus_y - $bus_w/2.0}] [expr {$drop_x + 1.0}] [expr {$bus_y + $bus_w/2.0}]
+    ab::rect metal5 [expr {$drop_x - 1.0}] [expr {$out_y - 1.0}] [expr {$drop_x + 1.0}] $bus_y
+    ab::cutat via4 $drop_x $out_y 1.4 1.4 0.1
+    ab::cutat via3 $drop_x $out_y 1.4 1.4 0.1
+
+    # top plate trunks at the left edge
+    foreach net {ZP ZN} tx [list $trunk_zp $trunk_zn] {
         set ya [dict get $cha_y $net]
         set yc [dict get $chc_y $net]
         ab::rect metal2 [expr {$tx - $trunk_w/2.0}] [expr {$yc - $track_w/2.0}] [expr {$tx + $trunk_w/2.0}] [expr {$ya + $track_w/2.0}]
@@ -931,12 +938,10 @@ proc draw_ota_ab {} {
         ab::rect metal3 [expr {$tx - $trunk_w/2.0}] [expr {$yc - $track_w/2.0}] [expr {[dict get $chc_xmax $net] + 0.7}] [expr {$yc + $track_w/2.0}]
     }
     set pins [dict create]
-    set y [dict get $cha_y GP]
-    ab::rect metal3 0 [expr {$y - $track_w/2.0}] $trunk_gp [expr {$y + $track_w/2.0}]
-    dict set pins GP [list left 0 [expr {$y - $track_w/2.0}] $trunk_gp [expr {$y + $track_w/2.0}]]
-    set y [dict get $chc_y GN]
-    ab::rect metal3 0 [expr {$y - $track_w/2.0}] $trunk_gn [expr {$y + $track_w/2.0}]
-    dict set pins GN [list left 0 [expr {$y - $track_w/2.0}] $trunk_gn [expr {$y + $track_w/2.0}]]
+    foreach net {GP GN} {
+        set y [dict get $track_y $net]
+        dict set pins $net [list left 0 [expr {$y - $track_w/2.0}] $trunk_zp [expr {$y + $track_w/2.0}]]
+    }
 
     # devices and their terminal stubs
     set attach [dict create]
@@ -1102,10 +1107,11 @@ proc draw_ota_ab {} {
         set xs [lsort -real $xs]
         set xa [lindex $xs 0]
         set xb [lindex $xs end]
-        if {$net in {GP GN}} {
-            set xa [expr {($net eq "GP" ? $trunk_gp : $trunk_gn) - $trunk_w/2.0}]
+        if {$net in {GP GN}} {set xa 0}
+        if {$net in {ZP ZN}} {
+            set xa [expr {($net eq "ZP" ? $trunk_zp : $trunk_zn) - $trunk_w/2.0}]
         }
-        if {$net in {ZP ZN}} {set xa [dict get $zx $net]}
+        if {$net eq "OUT"} {set xa [expr {$drop_x - 1.0}]}
         set tw [expr {$net eq "OUT" ? $out_w : $track_w}]
         if {$net eq "OUT"} {
             set xb $width
