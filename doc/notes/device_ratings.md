@@ -25,6 +25,6 @@ In the overload OUT sits at a rail while GP steps. ZP, between GP's Miller capac
 VMID (about 20 pF of decoupling), INP (the transducer's 50 pF), INN and T carry tens of pF and cannot follow the supply from 3.6 V to 1.0 V in 0.2 us, so they stand above VDD at the end of the fall. VMID and INP then follow the fast divider once WAKE rises, while INN and T decay more slowly (INN is still 0.15 V above VDD 3 us later at ff_cold). NSTACK sits at about 2.7 V at ff_cold while the macro is awake. It holds that level while the supply falls and is pulled down only when the Schmitt trigger switches, so the later PWR_OK falls, the longer it stands above VDD. PSTACK, STACK and NORA are inner nodes of the Schmitt trigger, the NAND and the NOR; their path when PWR_OK falls at the start of the dip has not been traced.
 
 ## Fix
-Not made in this tree. ZP exceeds the limit by 0.05 V at ff_cold only. The dip needs the nodes above to be clamped or discharged with the supply, or a rule in the datasheet on the supply's fall rate and PWR_OK's timing, which the bench would then follow.
+ZP is fixed by the order of comp's nulling resistors (nulling_resistor_order.md). The dip needs the nodes above to be clamped or discharged with the supply, or a rule in the datasheet on the supply's fall rate and PWR_OK's timing, which the bench would then follow.
 
 The extracted core's floating resistor bodies (net_525_16_56_65 and net_534_2_56_65, beside comp's nulling resistors) read up to 0.42 V below VSS in the overload at ff_cold. Their 1e15 Ohm tie-off holds them at 0 V in the operating point rather than between the resistor's ends, so this reading is a property of the extraction rather than of the circuit. The bench still counts them.
