@@ -31,20 +31,23 @@ $(LAYOUT): layout/lna_core.tcl layout/gds_fixup.py
 	@grep -q 'rppd cells fixed' build/layout/magic.log || { echo "layout: no GDS fix-up in build/layout/magic.log"; exit 1; }
 
 # parallel fingers merged back (the signed-off form, near the schematic's speed) and Magic's fingers apart,
-# both with each n-well's junction capacitance, which Magic does not extract
+# both with each n-well's junction capacitance, which Magic does not extract, and with each resistor body's
+# capacitance moved onto the resistor's ends
 extract: $(EXTRACTED) $(FINGERS)
 
 $(EXTRACTED) $(FINGERS) &: $(LAYOUT) $(NETLISTS) spice/lna_core.spice scripts/merge_fingers.tcl scripts/wells.tcl \
-		layout/wells.py layout/well_bias.txt layout/extract.toml
+		scripts/bodies.tcl layout/wells.py layout/well_bias.txt layout/extract.toml
 	signoff extract layout/extract.toml lna_core
 	@mkdir -p build/magic_extract
 	cp build/extracted/lna_core.spice build/magic_extract/lna_core.spice
-	cp $(MAGIC_RUN)/flat.gds $(MAGIC_RUN)/flat.spice build/magic_extract/
+	cp $(MAGIC_RUN)/flat.gds $(MAGIC_RUN)/flat.spice $(MAGIC_RUN)/flat.ext build/magic_extract/
 	tclsh scripts/wells.tcl measure $(LAYOUT) build/magic_extract layout/well_bias.txt build/magic_extract/wells.spice > build/extracted/wells.log
 	@cat build/extracted/wells.log
-	tclsh scripts/merge_fingers.tcl build/magic_extract/lna_core.spice build/magic_extract/lna_core.merged.spice
+	tclsh scripts/bodies.tcl build/magic_extract build/magic_extract/lna_core.spice build/magic_extract/lna_core.bodies.spice > build/extracted/bodies.log
+	@cat build/extracted/bodies.log
+	tclsh scripts/merge_fingers.tcl build/magic_extract/lna_core.bodies.spice build/magic_extract/lna_core.merged.spice
 	tclsh scripts/wells.tcl insert build/magic_extract/lna_core.merged.spice build/magic_extract/wells.spice $(EXTRACTED)
-	tclsh scripts/wells.tcl insert build/magic_extract/lna_core.spice build/magic_extract/wells.spice $(FINGERS)
+	tclsh scripts/wells.tcl insert build/magic_extract/lna_core.bodies.spice build/magic_extract/wells.spice $(FINGERS)
 
 # the Verilog-A model; generic code, because OpenVAF tunes for the build machine's CPU otherwise
 model: $(MODEL)
