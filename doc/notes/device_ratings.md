@@ -27,4 +27,4 @@ VMID (about 20 pF of decoupling), INP (the transducer's 50 pF), INN and T carry 
 ## Fix
 ZP is fixed by the order of comp's nulling resistors (nulling_resistor_order.md). The dip needs the nodes above to be clamped or discharged with the supply, or a rule in the datasheet on the supply's fall rate and PWR_OK's timing, which the bench would then follow.
 
-The extracted core's floating resistor bodies (net_525_16_56_65 and net_534_2_56_65, beside comp's nulling resistors) read up to 0.42 V below VSS in the overload at ff_cold. Their 1e15 Ohm tie-off holds them at 0 V in the operating point rather than between the resistor's ends, so this reading is a property of the extraction rather than of the circuit. The bench still counts them.
+The extracted core's floating resistor bodies (net_525_16_56_65 and net_534_2_56_65, beside comp's nulling resistors) read up to 0.42 V below VSS in the overload at ff_cold. Their 1e15 Ohm tie-off holds them at 0 V in the operating point rather than between the resistor's ends, so this reading is a property of the extraction rather than of the circuit. The extraction now moves each body's capacitance onto its resistor's ends and drops the body (resistor_bodies.md), so the bench no longer sees them.

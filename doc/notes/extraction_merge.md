@@ -11,4 +11,4 @@ scripts/merge_fingers.tcl merges fingers whose model, gate, body, length and pai
 
 A configuration with an extracted key makes `signoff extract` write that netlist back to build/extracted, so merging from there merged the already merged netlist and left ng=1 on every device (echo read 16.3 dB). Magic's own extraction therefore comes from layout/extract.toml, which has no extracted key, and is copied aside before the merge.
 
-`make extract` also writes Magic's netlist with the fingers apart as build/extracted/lna_core.fingers.spice, and both netlists carry each n-well's junction capacitance (see well_capacitance.md and device_forms.md).
+`make extract` also writes Magic's netlist with the fingers apart as build/extracted/lna_core.fingers.spice, and both netlists carry each n-well's junction capacitance and have each resistor body's capacitance on the resistor's ends (see well_capacitance.md, resistor_bodies.md and device_forms.md).

@@ -24,4 +24,4 @@ Results with the extracted core, from the soa and loop benches:
 
 ZP and ZN now stay within 3 mV of the rails in the overload at ff_cold. The largest voltage left in the overload is from HOLD, 0.09 V below VSS, to the supply, across the tail switch and the supply detector's pull-up. OUT's waveforms in the overload and echo benches at ff_cold match those of the former order to within 11 mV (on a clipped edge) and 0.1 mV, and show no ringing.
 
-The floating resistor body beside Rz_p (net_525_16_56_65 in the extracted core) now couples to GP and ZP, which swing from rail to rail, where it coupled to OUT and ZP before. At ff_cold it passes the bound of 0.5 V beyond a rail, and at ss_cold it is the largest excursion of the soa bench. The 1e15 Ohm tie-off leaves the node to a capacitive divider, whereas the resistor's poly lies between its ends, so this reading comes from the extraction and not from the circuit.
+The floating resistor body beside Rz_p (net_525_16_56_65 in the extracted core) now couples to GP and ZP, which swing from rail to rail, where it coupled to OUT and ZP before. At ff_cold it passes the bound of 0.5 V beyond a rail, and at ss_cold it is the largest excursion of the soa bench. The 1e15 Ohm tie-off leaves the node to a capacitive divider, whereas the resistor's poly lies between its ends, so this reading comes from the extraction and not from the circuit. The extraction now moves the body's capacitance onto GP and ZP (resistor_bodies.md), and the overload at ff_cold then reads no node beyond 0.093 V past a rail.

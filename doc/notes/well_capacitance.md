@@ -31,7 +31,7 @@ The operating points below come from an operating point of the merged core in th
 | xbias_dc | 1 | 33.2 | 23.3 | 1.9 | 12.0 |
 | xfc_tail | 2 | 4875.8 | 817.5 | 2.1 | 420.1 |
 
-The wells add 860 fF to Magic's 3,758 fF of wiring, and the netlist still matches the schematic (`signoff run signoff/lna_core.toml --only lvs,pex`: 4,617 fF). Results on the merged netlist without and with the wells, from `signoff sim` with -j 2:
+The wells add 860 fF to Magic's 3,758 fF of wiring, and the netlist still matches the schematic (`signoff run signoff/lna_core.toml --only lvs,pex`: 4,617 fF, and 4,593 fF once the resistor bodies' capacitance was moved onto their ends, see resistor_bodies.md). Results on the merged netlist without and with the wells, from `signoff sim` with -j 2:
 
 | Figure | Corner | Without | With |
 |---|---|---|---|
