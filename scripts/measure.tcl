@@ -497,3 +497,53 @@ proc measure::ripple {times values span {hysteresis 0.005}} {
     }
     return $worst
 }
+
+# HOLD against half the supply: each crossing as {time supply edge}, edge rise or fall
+proc measure::half_crossings {times supply signal} {
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $supply] || $count != [llength $signal]} {
+        error "waveforms need at least two points and equal lengths"
+    }
+    set crossings {}
+    set previous {}
+    foreach t $times s $supply v $signal {
+        set d [expr {$v - 0.5 * $s}]
+        if {[llength $previous]} {
+            lassign $previous t0 s0 d0
+            if {($d0 > 0.0) != ($d > 0.0)} {
+                set share [expr {$d0 / ($d0 - $d)}]
+                lappend crossings [list [expr {$t0 + ($t - $t0) * $share}] \
+                    [expr {$s0 + ($s - $s0) * $share}] [expr {$d > 0.0 ? "rise" : "fall"}]]
+            }
+        }
+        set previous [list $t $s $d]
+    }
+    return $crossings
+}
+
+# supply at which HOLD falls for the last time; it must stay low to the end
+proc measure::release_level {times supply hold} {
+    set crossings [half_crossings $times $supply $hold]
+    if {[lindex $hold end] > 0.5 * [lindex $supply end]} {
+        error "HOLD is still high at the end of the record"
+    }
+    foreach crossing [lreverse $crossings] {
+        if {[lindex $crossing 2] eq "fall"} {
+            return [lindex $crossing 1]
+        }
+    }
+    error "HOLD never falls"
+}
+
+# supply at which a released HOLD first rises again
+proc measure::assert_level {times supply hold} {
+    if {[lindex $hold 0] > 0.5 * [lindex $supply 0]} {
+        error "HOLD is high at the start of the record"
+    }
+    foreach crossing [half_crossings $times $supply $hold] {
+        if {[lindex $crossing 2] eq "rise"} {
+            return [lindex $crossing 1]
+        }
+    }
+    error "HOLD never rises"
+}

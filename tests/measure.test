@@ -378,4 +378,84 @@ test ripple-short {a record of two points fails} -body {
 } -returnCodes error -match glob -result {waveform needs*}
 
 
+# HOLD release and re-assertion
+
+# supply as straight segments {time volts ...}; HOLD follows the supply while asserted
+# and falls or rises over 20 ns at each listed change
+proc hold_record {segments changes {points 2000}} {
+    set end [lindex $segments end-1]
+    set times {}
+    set supply {}
+    set hold {}
+    for {set k 0} {$k <= $points} {incr k} {
+        set t [expr {$end * $k / double($points)}]
+        set s [lindex $segments end]
+        foreach {t0 v0} [lrange $segments 0 end-2] {t1 v1} [lrange $segments 2 end] {
+            if {$t >= $t0 && $t <= $t1} {
+                set s [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+                break
+            }
+        }
+        set level 1.0
+        foreach {change asserted} $changes {
+            if {$t >= $change} {
+                set level [expr {min(1.0, ($t - $change) / 20e-9)}]
+                if {!$asserted} {
+                    set level [expr {1.0 - $level}]
+                }
+            }
+        }
+        lappend times $t
+        lappend supply $s
+        lappend hold [expr {$level * $s}]
+    }
+    return [list $times $supply $hold]
+}
+
+test release-ramp {HOLD released 6.4 us into a 10 us ramp to 3.3 V reads 2.11 V} -body {
+    lassign [hold_record {0 0 10e-6 3.3 12e-6 3.3} {6.4e-6 0}] times supply hold
+    near [measure::release_level $times $supply $hold] 2.115 0.01
+} -result 1
+
+test release-after-glitch {a dip of HOLD at 0.7 V is passed over for the real release} -body {
+    lassign [hold_record {0 0 10e-6 3.3 12e-6 3.3} {2.1e-6 0 2.5e-6 1 6.4e-6 0}] times supply hold
+    near [measure::release_level $times $supply $hold] 2.115 0.01
+} -result 1
+
+test release-early-glitch-late {of two releases the later counts} -body {
+    lassign [hold_record {0 0 10e-6 3.3 12e-6 3.3} {5.0e-6 0 5.5e-6 1 7.0e-6 0}] times supply hold
+    near [measure::release_level $times $supply $hold] 2.313 0.01
+} -result 1
+
+test release-still-high {HOLD high at the end of the ramp fails} -body {
+    lassign [hold_record {0 0 10e-6 3.3 12e-6 3.3} {}] times supply hold
+    measure::release_level $times $supply $hold
+} -returnCodes error -result {HOLD is still high at the end of the record}
+
+test release-never-high {HOLD low throughout has no release} -body {
+    lassign [hold_record {0 0 10e-6 3.3 12e-6 3.3} {-20e-9 0}] times supply hold
+    measure::release_level $times $supply $hold
+} -returnCodes error -result {HOLD never falls}
+
+test release-uneven {waveforms of unequal length fail} -body {
+    measure::release_level {0 1e-6 2e-6} {0 1 2} {0 0}
+} -returnCodes error -match glob -result {waveforms need*}
+
+test assert-falling {on a supply falling from 3.0 V, HOLD rising at 1.9 V reads 1.9 V} -body {
+    lassign [hold_record {0 3.0 55e-6 1.35 60e-6 1.35 115e-6 3.0} {-20e-9 0 36.65e-6 1 83.0e-6 0}] times supply hold
+    list [near [measure::assert_level $times $supply $hold] 1.9 0.01] \
+        [near [measure::release_level $times $supply $hold] 2.04 0.01]
+} -result {1 1}
+
+test assert-high-start {HOLD high at the start of a falling record fails} -body {
+    lassign [hold_record {0 3.0 55e-6 1.35 60e-6 1.35 115e-6 3.0} {83.0e-6 0}] times supply hold
+    measure::assert_level $times $supply $hold
+} -returnCodes error -result {HOLD is high at the start of the record}
+
+test assert-never {HOLD that never rises again fails} -body {
+    lassign [hold_record {0 3.0 55e-6 1.35 60e-6 1.35 115e-6 3.0} {-20e-9 0}] times supply hold
+    measure::assert_level $times $supply $hold
+} -returnCodes error -result {HOLD never rises}
+
+
 cleanupTests
