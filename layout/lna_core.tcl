@@ -628,6 +628,8 @@ proc draw_ota_ab {} {
         Mrepp_out   {kind pmos w 10 l 0.5 nf 2  d RP   g RP   s VDD  b VDD}
         Mrepp_float {kind pmos w 8  l 0.5 nf 2  d VBPF g VBPF s RP   b RP}
         Rrepp       {kind rppd w 5  l 28.5 r1 SP  r2 VSS b VSS}
+        Mclamp_p    {kind pmos w 4  l 0.5 nf 1  d GP   g REFOK s VDD b VDD}
+        Mclamp_n    {kind nmos w 4  l 0.5 nf 1  d GN   g NOREF s VSS b VSS}
         Rz_p        {kind rppd w 4  l 6   r1 OUT r2 ZP  b VSS}
         Rz_n        {kind rppd w 4  l 6   r1 OUT r2 ZN  b VSS}
         Cc_p1       {kind cmim w 22.4 l 22.4 top GP bot ZP}
@@ -643,8 +645,8 @@ proc draw_ota_ab {} {
     # floorplan: capacitor array rows (top first), then device columns {pmos nmos}
     set cap_rows {{Cc_p1 Cc_n1 Cc_n2 Cc_p2} {Cc_n3 Cc_p3 Cc_p4 Cc_n4}}
     set columns {
-        {{} Rz_p} {{} Rz_n} {Mfloat_p Mfloat_n} {Mout_p Mout_n} {Mrepn_src Mrepn_float}
-        {{} Mrepn_out} {Mrepp_out Mrepp_src} {Mrepp_float {}} {{} Rrepp}
+        {{} Rz_p} {{} Rz_n} {Mfloat_p Mfloat_n} {Mclamp_p {}} {{} Mclamp_n} {Mout_p Mout_n}
+        {Mrepn_src Mrepn_float} {{} Mrepn_out} {Mrepp_out Mrepp_src} {Mrepp_float {}} {{} Rrepp}
     }
     # exit side of each device terminal into the gap on its left or right
     set exits {
@@ -654,11 +656,12 @@ proc draw_ota_ab {} {
         Mrepn_src {d L g R} Mrepn_float {d L g L s R} Mrepn_out {d L g L}
         Mrepp_out {d R g R} Mrepp_src {g L d R s R} Mrepp_float {s L d R g R}
         Rrepp {r1 L}
+        Mclamp_p {g L d R} Mclamp_n {d L g R}
     }
     set tracks {SP OUT ZN ZP GN GP VBPF VBNF}
     set cap_channel_a {GP GN}
     set cap_channel_c {GN GP}
-    set bottom_pins {VBP1 VBN1}
+    set bottom_pins {VBP1 VBN1 REFOK NOREF}
     set wide {OUT 1.0}
 
     set pitch 2.4
@@ -1188,15 +1191,28 @@ proc draw_bias {{changes {}}} {
         Mdiode        {kind sg13_hv_pmos w 5   l 1   nf 4 d PA    g VBP1  s VDDB b VDDB}
         Mcasn_src     {kind sg13_hv_pmos w 5   l 1   nf 4 d PB    g VBP1  s VDDB b VDDB}
         Mcasn_src_cas {kind sg13_hv_pmos w 3.2 l 0.5 nf 12 d VBN2  g VBP2  s PB   b VDDB}
+        Mbp1_off      {kind sg13_hv_pmos w 1   l 0.5 nf 1 d VBP1  g REFOK s VDDB b VDDB}
         Mpullup       {kind sg13_hv_pmos w 0.5 l 20  nf 1 d START g VSS   s VDDB b VDDB}
         Mrdy_p        {kind sg13_hv_pmos w 2   l 0.5 nf 1 d RDY   g START s VDDB b VDDB}
-        Mdet_pu       {kind sg13_hv_pmos w 0.5 l 20  nf 1 d HOLD  g VSS   s VDDB b VDDB}
+        Miref_pu      {kind sg13_hv_pmos w 0.5 l 20  nf 1 d NOREF g VSS   s VDDB b VDDB}
+        Mrefok_p      {kind sg13_hv_pmos w 1   l 0.5 nf 1 d REFOK g NOREF s VDDB b VDDB}
+        Mhold_rdy_p   {kind sg13_hv_pmos w 2   l 0.5 nf 1 d HOLD  g RDY   s VDDB b VDDB}
+        Mhold_p       {kind sg13_hv_pmos w 2   l 0.5 nf 1 d HOLD  g NDET  s VDDB b VDDB}
+        Mdet_inv_p    {kind sg13_hv_pmos w 0.5 l 2   nf 1 d NDET  g DET   s VDDB b VDDB}
+        Mdet_hys      {kind sg13_hv_pmos w 0.5 l 36  nf 1 d DET   g NDET  s VDDB b VDDB}
+        Mdet_pu       {kind sg13_hv_pmos w 0.5 l 20  nf 1 d DET   g VSS   s VDDB b VDDB}
         Mdet_p        {kind sg13_hv_pmos w 4   l 2   nf 1 d DC    g DC    s VDDB b VDDB}
         Mdet_p2       {kind sg13_hv_pmos w 4   l 2   nf 1 d DA    g DA    s DC   b DC   space 4.0}
         Mdet_n        {kind sg13_hv_nmos w 4   l 2   nf 1 d DA    g DA    s VSS  b VSS}
-        Mdet_sw       {kind sg13_hv_nmos w 2   l 1   nf 1 d HOLD  g DA    s VSS  b VSS}
+        Mdet_sw       {kind sg13_hv_nmos w 7   l 2   nf 2 d DET   g DA    s VSS  b VSS}
+        Mdet_inv_n    {kind sg13_hv_nmos w 1   l 0.5 nf 1 d NDET  g DET   s VSS  b VSS}
+        Mhold_n       {kind sg13_hv_nmos w 0.5 l 8   nf 1 d HOLD  g NDET  s HN   b VSS}
+        Mhold_rdy_n   {kind sg13_hv_nmos w 0.5 l 8   nf 1 d HN    g RDY   s VSS  b VSS}
         Mrdy_n        {kind sg13_hv_nmos w 1   l 0.5 nf 1 d RDY   g START s VSS  b VSS}
-        Mstart        {kind sg13_hv_nmos w 1   l 2   nf 1 d VBP1  g START s VSS  b VSS}
+        Mrefok_n      {kind sg13_hv_nmos w 0.5 l 0.5 nf 1 d REFOK g NOREF s VSS  b VSS}
+        Miref_det     {kind sg13_hv_nmos w 4   l 1   nf 1 d NOREF g IREF  s VSS  b VSS}
+        Mstart_en     {kind sg13_hv_nmos w 2   l 0.5 nf 1 d SST   g REFOK s VSS  b VSS}
+        Mstart        {kind sg13_hv_nmos w 1   l 2   nf 1 d VBP1  g START s SST  b VSS}
         Msense_cas    {kind sg13_hv_nmos w 2   l 1   nf 1 d START g VBN2  s DM   b VSS}
         Msense        {kind sg13_hv_nmos w 3   l 1   nf 2 d DM    g IREF  s SD   b VSS}
         Mcasp_sink    {kind sg13_hv_nmos w 4   l 1   nf 6 d VBP2  g IREF  s SNP  b VSS}
@@ -1216,12 +1232,12 @@ proc draw_bias {{changes {}}} {
     }
 
     # channel tracks, bottom up; nets on one track must not overlap
-    set top_tracks {{PA PB DA NA DM} START RDY IREF VBN2 VBP2 VBP1 HOLD}
+    set top_tracks {{PA PB DA NA DM} {HN SST} START RDY IREF VBN2 VBP2 VBP1 HOLD NDET DET NOREF REFOK}
     set bottom_tracks {VSS VDDB PV SV {DC SD} SNP SNA SREF}
     set wide {VSS 2.0 VDDB 2.0}
 
     # pins: side, net, stub width
-    set top_pins {IREF 1 VBP1 1 VBP2 1 VBN2 1 HOLD 1}
+    set top_pins {IREF 1 VBP1 1 VBP2 1 VBN2 1 HOLD 1 REFOK 1 NOREF 1}
     set bottom_pins {IREF 1 RDY 1 VDDB 4 VSS 4}
 
     set track_w 0.5
@@ -1559,15 +1575,15 @@ proc draw_lna_core {} {
 
     # block pin nets as the core names them
     set fc_nets {HOLD HOLD VBP1 VBP1 VBP2 VBP2 VBN1 IREF VBN2 VBN2}
-    set ab_nets {VBP1 VBP1 VBN1 IREF}
-    set bias_nets {IREF IREF VBP1 VBP1 VBP2 VBP2 VBN2 VBN2 HOLD HOLD}
+    set ab_nets {VBP1 VBP1 VBN1 IREF REFOK REFOK NOREF NOREF}
+    set bias_nets {IREF IREF VBP1 VBP1 VBP2 VBP2 VBN2 VBN2 HOLD HOLD REFOK REFOK NOREF NOREF}
 
     set gap 8.0
     set line 1.0
     set track_pitch 2.0
     set margin 1.5
     set strap 4.0
-    set tracks {HOLD VBN2 VBP2 IREF VBP1}
+    set tracks {HOLD VBN2 VBP2 IREF VBP1 REFOK NOREF}
 
     # floorplan
     set channel_y0 $bias_h

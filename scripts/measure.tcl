@@ -110,7 +110,7 @@ proc measure::read_csv {path columns {text_columns {}}} {
 
 # operating point
 
-proc measure::opcheck {log {window 0.02}} {
+proc measure::converged {log} {
     variable failures
     foreach line [split $log \n] {
         foreach pattern $failures {
@@ -119,6 +119,10 @@ proc measure::opcheck {log {window 0.02}} {
             }
         }
     }
+}
+
+proc measure::opcheck {log {window 0.02}} {
+    converged $log
 
     set points {}
     set point {}

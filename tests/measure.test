@@ -41,6 +41,14 @@ test opcheck-nonconverged {a point found only by transient op fails} -body {
     measure::opcheck [measure::read_file [file join $cases op_nonconverged.log]]
 } -returnCodes error -match glob -result {operating point not trusted*}
 
+test converged-transient-op {a log with the transient fallback fails even without opcheck lines} -body {
+    measure::converged "Note: Starting transient op\nNo. of Data Rows : 12\n"
+} -returnCodes error -match glob -result {operating point not trusted*}
+
+test converged-clean {a clean log passes} {
+    measure::converged "Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 12\n"
+} {}
+
 test opcheck-offset {OUT 25 mV from VMID fails} -body {
     measure::opcheck [measure::read_file [file join $cases op_offset.log]]
 } -returnCodes error -result {OUT is 25.0 mV from VMID}

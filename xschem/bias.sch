@@ -12,6 +12,8 @@ C {devices/opin.sym} -200 160 0 0 {name=p5 lab=VBP2}
 C {devices/opin.sym} -200 200 0 0 {name=p6 lab=VBN2}
 C {devices/opin.sym} -200 240 0 0 {name=p7 lab=RDY}
 C {devices/opin.sym} -200 280 0 0 {name=p8 lab=HOLD}
+C {devices/opin.sym} -200 320 0 0 {name=p9 lab=REFOK}
+C {devices/opin.sym} -200 360 0 0 {name=p10 lab=NOREF}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=Mref l=1u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=IREF}
@@ -95,7 +97,7 @@ T {Rref over 2} 1180 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 600 0 0 {name=Mstart l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 570 0 0 {name=l51 lab=VBP1}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l52 lab=START}
-C {devices/lab_pin.sym} 1580 630 0 0 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 1580 630 0 0 {name=l53 lab=SST}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l54 lab=VSS}
 T {weak, pulls VBP1 low until the loop conducts} 1600 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 600 0 0 {name=Mpullup l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -163,15 +165,93 @@ C {devices/lab_pin.sym} 700 1300 0 0 {name=l205 lab=DA}
 C {devices/lab_pin.sym} 740 1330 0 0 {name=l206 lab=VSS}
 C {devices/lab_pin.sym} 740 1300 0 0 {name=l207 lab=VSS}
 T {one VGS} 760 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1300 0 0 {name=Mdet_sw l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1270 0 0 {name=l212 lab=HOLD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1300 0 0 {name=Mdet_sw l=2u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1270 0 0 {name=l212 lab=DET}
 C {devices/lab_pin.sym} 1540 1300 0 0 {name=l213 lab=DA}
 C {devices/lab_pin.sym} 1580 1330 0 0 {name=l214 lab=VSS}
 C {devices/lab_pin.sym} 1580 1300 0 0 {name=l215 lab=VSS}
-T {mirrors the detector current} 1600 1340 0 0 0.2 0.2 {}
+T {3.5 times Mdet_n: release near 2.1 V at tt} 1600 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 1300 0 0 {name=Mdet_pu l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1270 0 0 {name=l216 lab=VDDB}
 C {devices/lab_pin.sym} 1960 1300 0 0 {name=l217 lab=VSS}
-C {devices/lab_pin.sym} 2000 1330 0 0 {name=l218 lab=HOLD}
+C {devices/lab_pin.sym} 2000 1330 0 0 {name=l218 lab=DET}
 C {devices/lab_pin.sym} 2000 1300 0 0 {name=l219 lab=VDDB}
 T {weak, loses to Mdet_sw} 2020 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1600 0 0 {name=Mdet_hys l=36u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1570 0 0 {name=l400 lab=VDDB}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l401 lab=NDET}
+C {devices/lab_pin.sym} 320 1630 0 0 {name=l402 lab=DET}
+C {devices/lab_pin.sym} 320 1600 0 0 {name=l403 lab=VDDB}
+T {second pull-up while holding, about 0.15 V of hysteresis} 340 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1600 0 0 {name=Mdet_inv_p l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 1570 0 0 {name=l404 lab=VDDB}
+C {devices/lab_pin.sym} 700 1600 0 0 {name=l405 lab=DET}
+C {devices/lab_pin.sym} 740 1630 0 0 {name=l406 lab=NDET}
+C {devices/lab_pin.sym} 740 1600 0 0 {name=l407 lab=VDDB}
+T {weak: NDET stays low while DET lags a fast ramp} 760 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1600 0 0 {name=Mdet_inv_n l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1570 0 0 {name=l408 lab=NDET}
+C {devices/lab_pin.sym} 1120 1600 0 0 {name=l409 lab=DET}
+C {devices/lab_pin.sym} 1160 1630 0 0 {name=l410 lab=VSS}
+C {devices/lab_pin.sym} 1160 1600 0 0 {name=l411 lab=VSS}
+T {strong side of the skewed inverter} 1180 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1600 0 0 {name=Mhold_p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1570 0 0 {name=l412 lab=VDDB}
+C {devices/lab_pin.sym} 1540 1600 0 0 {name=l413 lab=NDET}
+C {devices/lab_pin.sym} 1580 1630 0 0 {name=l414 lab=HOLD}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l415 lab=VDDB}
+T {with Mhold_rdy_p, a NAND of NDET and RDY} 1600 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1980 1600 0 0 {name=Mhold_n l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2000 1570 0 0 {name=l416 lab=HOLD}
+C {devices/lab_pin.sym} 1960 1600 0 0 {name=l417 lab=NDET}
+C {devices/lab_pin.sym} 2000 1630 0 0 {name=l418 lab=HN}
+C {devices/lab_pin.sym} 2000 1600 0 0 {name=l419 lab=VSS}
+T {weak, so HOLD falls over about 0.4 us} 2020 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1900 0 0 {name=Miref_det l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1870 0 0 {name=l420 lab=NOREF}
+C {devices/lab_pin.sym} 280 1900 0 0 {name=l421 lab=IREF}
+C {devices/lab_pin.sym} 320 1930 0 0 {name=l422 lab=VSS}
+C {devices/lab_pin.sym} 320 1900 0 0 {name=l423 lab=VSS}
+T {beats Miref_pu from 2.6 to 4.5 uA of IREF} 340 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1900 0 0 {name=Miref_pu l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 1870 0 0 {name=l424 lab=VDDB}
+C {devices/lab_pin.sym} 700 1900 0 0 {name=l425 lab=VSS}
+C {devices/lab_pin.sym} 740 1930 0 0 {name=l426 lab=NOREF}
+C {devices/lab_pin.sym} 740 1900 0 0 {name=l427 lab=VDDB}
+T {about 2 uA, as Mpullup} 760 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 1900 0 0 {name=Mrefok_p l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1870 0 0 {name=l428 lab=VDDB}
+C {devices/lab_pin.sym} 1120 1900 0 0 {name=l429 lab=NOREF}
+C {devices/lab_pin.sym} 1160 1930 0 0 {name=l430 lab=REFOK}
+C {devices/lab_pin.sym} 1160 1900 0 0 {name=l431 lab=VDDB}
+T {minimum inverter} 1180 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1900 0 0 {name=Mrefok_n l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1870 0 0 {name=l432 lab=REFOK}
+C {devices/lab_pin.sym} 1540 1900 0 0 {name=l433 lab=NOREF}
+C {devices/lab_pin.sym} 1580 1930 0 0 {name=l434 lab=VSS}
+C {devices/lab_pin.sym} 1580 1900 0 0 {name=l435 lab=VSS}
+T {minimum inverter} 1600 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1980 1900 0 0 {name=Mstart_en l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2000 1870 0 0 {name=l436 lab=SST}
+C {devices/lab_pin.sym} 1960 1900 0 0 {name=l437 lab=REFOK}
+C {devices/lab_pin.sym} 2000 1930 0 0 {name=l438 lab=VSS}
+C {devices/lab_pin.sym} 2000 1900 0 0 {name=l439 lab=VSS}
+T {start-up only with IREF present} 2020 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1900 0 0 {name=Mbp1_off l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1870 0 0 {name=l440 lab=VDDB}
+C {devices/lab_pin.sym} 2380 1900 0 0 {name=l441 lab=REFOK}
+C {devices/lab_pin.sym} 2420 1930 0 0 {name=l442 lab=VBP1}
+C {devices/lab_pin.sym} 2420 1900 0 0 {name=l443 lab=VDDB}
+T {holds VBP1 at VDDB without IREF} 2440 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1600 0 0 {name=Mhold_rdy_p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1570 0 0 {name=l460 lab=VDDB}
+C {devices/lab_pin.sym} 2380 1600 0 0 {name=l461 lab=RDY}
+C {devices/lab_pin.sym} 2420 1630 0 0 {name=l462 lab=HOLD}
+C {devices/lab_pin.sym} 2420 1600 0 0 {name=l463 lab=VDDB}
+T {HOLD stays high until the bias loop conducts} 2440 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2820 1600 0 0 {name=Mhold_rdy_n l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2840 1570 0 0 {name=l464 lab=HN}
+C {devices/lab_pin.sym} 2800 1600 0 0 {name=l465 lab=RDY}
+C {devices/lab_pin.sym} 2840 1630 0 0 {name=l466 lab=VSS}
+C {devices/lab_pin.sym} 2840 1600 0 0 {name=l467 lab=VSS}
+T {as Mhold_n} 2860 1640 0 0 0.2 0.2 {}

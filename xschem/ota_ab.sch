@@ -11,6 +11,8 @@ C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=GN}
 C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=VBP1}
 C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=VBN1}
 C {devices/opin.sym} -200 240 0 0 {name=p7 lab=OUT}
+C {devices/ipin.sym} -200 280 0 0 {name=p8 lab=REFOK}
+C {devices/ipin.sym} -200 320 0 0 {name=p9 lab=NOREF}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=Mout_p l=0.5u w=140u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=GP}
@@ -88,3 +90,15 @@ C {devices/lab_pin.sym} 480 570 0 0 {name=lw5a lab=RP}
 C {devices/lab_pin.sym} 480 630 0 0 {name=lw5b lab=VSS}
 C {devices/lab_pin.sym} 600 570 0 0 {name=lw6a lab=SP}
 C {devices/lab_pin.sym} 600 630 0 0 {name=lw6b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 0 0 {name=Mclamp_p l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 870 0 0 {name=l60 lab=VDD}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l61 lab=REFOK}
+C {devices/lab_pin.sym} 320 930 0 0 {name=l62 lab=GP}
+C {devices/lab_pin.sym} 320 900 0 0 {name=l63 lab=VDD}
+T {GP at VDD while IREF is missing; 4 um, the least the layout straps allow} 340 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 900 0 0 {name=Mclamp_n l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 870 0 0 {name=l64 lab=GN}
+C {devices/lab_pin.sym} 700 900 0 0 {name=l65 lab=NOREF}
+C {devices/lab_pin.sym} 740 930 0 0 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 740 900 0 0 {name=l67 lab=VSS}
+T {GN at VSS while IREF is missing} 760 940 0 0 0.2 0.2 {}
