@@ -25,8 +25,12 @@ echo opcheck vmid $&v(xdut.vmid)
 echo opcheck inp $&v(inp)
 echo opcheck out $&v(out)
 
-* read 5 us after PWR_OK, once WAKE has fallen
+* read 5 us after PWR_OK, once WAKE has fallen; the step stays under 100 ns, because the
+* extracted core does not converge through HOLD's release edge of about 0.4 us at 250 ns
 let tran_step = ramp_time / 4000
+if tran_step gt 100n
+  let tran_step = 100n
+end
 let tran_stop = ramp_time + 5u
 tran $&tran_step $&tran_stop 0 $&tran_step
 let read_at = ramp_time + 4.9u
