@@ -159,7 +159,7 @@ proc inline {line} {
 }
 
 proc expand {line} {
-    foreach config {cowrie_echo lna_core offset} {
+    foreach config {cowrie_echo lna_core offset toggle fingers} {
         set runs($config) [runs $config]
     }
     set words [lrange $line 1 end]
