@@ -1191,7 +1191,7 @@ proc draw_bias {{changes {}}} {
         Mdiode        {kind sg13_hv_pmos w 5   l 1   nf 4 d PA    g VBP1  s VDDB b VDDB}
         Mcasn_src     {kind sg13_hv_pmos w 5   l 1   nf 4 d PB    g VBP1  s VDDB b VDDB}
         Mcasn_src_cas {kind sg13_hv_pmos w 3.2 l 0.5 nf 12 d VBN2  g VBP2  s PB   b VDDB}
-        Mbp1_off      {kind sg13_hv_pmos w 1   l 0.5 nf 1 d VBP1  g REFOK s VDDB b VDDB}
+        Mbp1_off      {kind sg13_hv_pmos w 0.5 l 20  nf 1 d VBP1  g REFOK s VDDB b VDDB}
         Mpullup       {kind sg13_hv_pmos w 0.5 l 20  nf 1 d START g VSS   s VDDB b VDDB}
         Mrdy_p        {kind sg13_hv_pmos w 2   l 0.5 nf 1 d RDY   g START s VDDB b VDDB}
         Miref_pu      {kind sg13_hv_pmos w 0.5 l 20  nf 1 d NOREF g VSS   s VDDB b VDDB}

@@ -237,12 +237,12 @@ C {devices/lab_pin.sym} 1960 1900 0 0 {name=l437 lab=REFOK}
 C {devices/lab_pin.sym} 2000 1930 0 0 {name=l438 lab=VSS}
 C {devices/lab_pin.sym} 2000 1900 0 0 {name=l439 lab=VSS}
 T {start-up only with IREF present} 2020 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1900 0 0 {name=Mbp1_off l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1900 0 0 {name=Mbp1_off l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1870 0 0 {name=l440 lab=VDDB}
 C {devices/lab_pin.sym} 2380 1900 0 0 {name=l441 lab=REFOK}
 C {devices/lab_pin.sym} 2420 1930 0 0 {name=l442 lab=VBP1}
 C {devices/lab_pin.sym} 2420 1900 0 0 {name=l443 lab=VDDB}
-T {holds VBP1 at VDDB without IREF} 2440 1940 0 0 0.2 0.2 {}
+T {holds VBP1 at VDDB without IREF; weak, so that the start-up device wins on the way to the operating point} 2440 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1600 0 0 {name=Mhold_rdy_p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1570 0 0 {name=l460 lab=VDDB}
 C {devices/lab_pin.sym} 2380 1600 0 0 {name=l461 lab=RDY}
