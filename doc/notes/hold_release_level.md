@@ -14,3 +14,5 @@ The first buffered version pulled HOLD low while the supply passed 0.6 to 0.9 V.
 The sharper release edge made the extracted core fail to converge through the release in the ramp bench's 1 ms run at its 250 ns step ("timestep too small" at the release at tt, ss_hot and ff_cold). The ramp bench now keeps its step under 100 ns.
 
 The temperature spread remains. The levels of the row span 1.88 to 2.43 V, which leaves 0.08 V to the 1.8 V limit and 0.07 V to the 2.5 V limit. With HOLD defeated the ringing (schematic, 100 us ramp) stops at 1.55 V (ff_cold), 1.65 V (tt), 1.73 V (ss_hot) and 1.85 V (ss_cold), so the re-assertion level at ss_hot sits at the top of that window and a slowly falling supply could ring there briefly with WAKE high. On 1 us ramps the release reads 2.54 to 2.83 V because the ramp outruns the detector, and the row holds the 10 us and 1 ms ramps only.
+
+At the crossings (startup bench outside CI, extracted core, before Mbp1_off was weakened) the hot corners fall under 1.8 V: on 1 ms ramps the release reads 1.52 V at ff_hot_low, 1.68 V at sf_hot, 1.70 V at tt_hot_bcs and 1.73 V at fs_hot, and 1.69 V at ff_hot_low on a 10 us ramp. After the release OUT rises from VSS back to VMID with two or three damped swings of the loop, which read 53.4 mV (ff_hot_low), 22.8 mV (tt_hot_bcs) and 20.8 mV (ss_hot_bcs) on 1 ms ramps and 20.5 mV at ff_hot_low on a 10 us ramp. The cold crossings stay at or under 2.44 V with no ripple. Mending these needs a detector with a smaller temperature coefficient than three thresholds in series.
