@@ -149,7 +149,7 @@ if {[catch {
     set tramp_text [env_value SIGNOFF_TRAMP 10u]
     set tramp [seconds $tramp_text]
 
-    # 20 ns at most, so that 13 MHz ringing shows at any ramp
+    # 20 ns at most, so that a ring of up to 13 MHz shows at any ramp
     set step [expr {min(20e-9, max(5e-9, $tramp / 4000.0))}]
 
     # supply ramp, PWR_OK once the ramp ends
