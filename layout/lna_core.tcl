@@ -1204,7 +1204,6 @@ proc draw_bias {{changes {}}} {
         Mrefok_p      {kind sg13_hv_pmos w 1   l 0.5 nf 1 d REFOK g NOREF s VDDB b VDDB}
         Mhold_rdy_p   {kind sg13_hv_pmos w 2   l 0.5 nf 1 d HOLD  g RDY   s VDDB b VDDB}
         Mhold_p       {kind sg13_hv_pmos w 2   l 0.5 nf 1 d HOLD  g NDET  s VDDB b VDDB}
-        Mkeep_inv_p   {kind sg13_hv_pmos w 1   l 0.5 nf 1 d HOLD_B g HOLD s VDDB b VDDB}
         Mdet_inv_p    {kind sg13_hv_pmos w 0.5 l 2   nf 1 d NDET  g DET   s VDDB b VDDB}
         Mdet_hys      {kind sg13_hv_pmos w 0.5 l 36  nf 1 d DET   g NDET  s VDDB b VDDB}
         Mdet_pu       {kind sg13_hv_pmos w 0.5 l 20  nf 1 d DET   g VSS   s VDDB b VDDB}
@@ -1213,10 +1212,8 @@ proc draw_bias {{changes {}}} {
         Mdet_n        {kind sg13_hv_nmos w 4   l 2   nf 1 d DA    g DA    s VSS  b VSS}
         Mdet_sw       {kind sg13_hv_nmos w 7   l 2   nf 2 d DET   g DA    s VSS  b VSS}
         Mdet_inv_n    {kind sg13_hv_nmos w 1   l 0.5 nf 1 d NDET  g DET   s VSS  b VSS}
-        Mhold_n       {kind sg13_hv_nmos w 0.5 l 8   nf 1 d HOLD  g NDET  s HN   b VSS}
-        Mhold_rdy_n   {kind sg13_hv_nmos w 0.5 l 8   nf 1 d HN    g RDY   s VSS  b VSS}
-        Mkeep_inv_n   {kind sg13_hv_nmos w 0.5 l 0.5 nf 1 d HOLD_B g HOLD s VSS b VSS}
-        Mkeep         {kind sg13_hv_nmos w 0.5 l 1   nf 1 d HOLD  g HOLD_B s VSS b VSS}
+        Mhold_n       {kind sg13_hv_nmos w 2   l 1   nf 1 d HOLD  g NDET  s HN   b VSS}
+        Mhold_rdy_n   {kind sg13_hv_nmos w 2   l 1   nf 1 d HN    g RDY   s VSS  b VSS}
         Mrdy_n        {kind sg13_hv_nmos w 1   l 0.5 nf 1 d RDY   g START s VSS  b VSS}
         Mrefok_n      {kind sg13_hv_nmos w 0.5 l 0.5 nf 1 d REFOK g NOREF s VSS  b VSS}
         Miref_det     {kind sg13_hv_nmos w 4   l 1   nf 1 d NOREF g IREF  s VSS  b VSS}
@@ -1241,7 +1238,7 @@ proc draw_bias {{changes {}}} {
     }
 
     # channel tracks, bottom up; nets on one track must not overlap
-    set top_tracks {{PA PB DA NA DM} {HN SST} HOLD_B START RDY IREF VBN2 VBP2 VBP1 HOLD NDET DET NOREF REFOK}
+    set top_tracks {{PA PB DA NA DM} {HN SST} START RDY IREF VBN2 VBP2 VBP1 HOLD NDET DET NOREF REFOK}
     set bottom_tracks {VSS VDDB PV SV {DC SD} SNP SNA SREF}
     set wide {VSS 2.0 VDDB 2.0}
 

@@ -201,12 +201,13 @@ C {devices/lab_pin.sym} 1540 1600 0 0 {name=l413 lab=NDET}
 C {devices/lab_pin.sym} 1580 1630 0 0 {name=l414 lab=HOLD}
 C {devices/lab_pin.sym} 1580 1600 0 0 {name=l415 lab=VDDB}
 T {with Mhold_rdy_p, a NAND of NDET and RDY} 1600 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1980 1600 0 0 {name=Mhold_n l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1980 1600 0 0 {name=Mhold_n l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1570 0 0 {name=l416 lab=HOLD}
 C {devices/lab_pin.sym} 1960 1600 0 0 {name=l417 lab=NDET}
 C {devices/lab_pin.sym} 2000 1630 0 0 {name=l418 lab=HN}
 C {devices/lab_pin.sym} 2000 1600 0 0 {name=l419 lab=VSS}
-T {weak, so HOLD falls over about 0.4 us} 2020 1640 0 0 0.2 0.2 {}
+T {strong enough to hold HOLD at VSS against the
+tail's swing through Menable's gate in an overload} 2020 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1900 0 0 {name=Miref_det l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1870 0 0 {name=l420 lab=NOREF}
 C {devices/lab_pin.sym} 280 1900 0 0 {name=l421 lab=IREF}
@@ -249,29 +250,9 @@ C {devices/lab_pin.sym} 2380 1600 0 0 {name=l461 lab=RDY}
 C {devices/lab_pin.sym} 2420 1630 0 0 {name=l462 lab=HOLD}
 C {devices/lab_pin.sym} 2420 1600 0 0 {name=l463 lab=VDDB}
 T {HOLD stays high until the bias loop conducts} 2440 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2820 1600 0 0 {name=Mhold_rdy_n l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2820 1600 0 0 {name=Mhold_rdy_n l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2840 1570 0 0 {name=l464 lab=HN}
 C {devices/lab_pin.sym} 2800 1600 0 0 {name=l465 lab=RDY}
 C {devices/lab_pin.sym} 2840 1630 0 0 {name=l466 lab=VSS}
 C {devices/lab_pin.sym} 2840 1600 0 0 {name=l467 lab=VSS}
 T {as Mhold_n} 2860 1640 0 0 0.2 0.2 {}
-T {HOLD keeper} 1980 2200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1980 2300 0 0 {name=Mkeep_inv_p l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2000 2330 0 0 {name=l3001 lab=HOLD_B}
-C {devices/lab_pin.sym} 1960 2300 0 0 {name=l3002 lab=HOLD}
-C {devices/lab_pin.sym} 2000 2270 0 0 {name=l3003 lab=VDDB}
-C {devices/lab_pin.sym} 2000 2300 0 0 {name=l3004 lab=VDDB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2300 0 0 {name=Mkeep_inv_n l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 2270 0 0 {name=l3005 lab=HOLD_B}
-C {devices/lab_pin.sym} 2380 2300 0 0 {name=l3006 lab=HOLD}
-C {devices/lab_pin.sym} 2420 2330 0 0 {name=l3007 lab=VSS}
-C {devices/lab_pin.sym} 2420 2300 0 0 {name=l3008 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2820 2300 0 0 {name=Mkeep l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2840 2270 0 0 {name=l3009 lab=HOLD}
-C {devices/lab_pin.sym} 2800 2300 0 0 {name=l3010 lab=HOLD_B}
-C {devices/lab_pin.sym} 2840 2330 0 0 {name=l3011 lab=VSS}
-C {devices/lab_pin.sym} 2840 2300 0 0 {name=l3012 lab=VSS}
-T {Mhold_n and Mhold_rdy_n are long and let HOLD fall slowly, but then
-leave it at 0.5 V below VSS or above when the tail swings in an overload
-(Menable's gate capacitance). The keeper holds HOLD once it is low. It is
-weak enough that Mhold_p or Mhold_rdy_p still overcomes it} 2860 2340 0 0 0.2 0.2 {}

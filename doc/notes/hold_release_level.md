@@ -7,7 +7,7 @@ On a 10 us ramp HOLD released the input tail at 2.38 V (ff_cold) to 2.73 V (ss_c
 The detector's mirror drove Menable's 200 um gate directly against a pull-up of under a microampere, so HOLD lagged a 10 us ramp by 0.2 to 0.25 V. Its three diodes run in weak inversion, and their thresholds fall with temperature, which spreads the level by 0.4 V between ss_cold and ss_hot.
 
 ## Fix
-Mdet_sw is 3.5 times Mdet_n, which lowers the level. DET now drives a skewed inverter and a NAND with RDY, so HOLD has a logic edge that falls over about 0.4 us, and Mdet_hys adds a second pull-up while HOLD is asserted, which gives 0.14 to 0.18 V of hysteresis. On the extracted core the release lies at 1.88 V (ss_hot) to 2.32 V (ss_cold) on 1 ms ramps and 2.04 to 2.43 V on 10 us ramps, and HOLD is asserted again at 1.72 V (ss_hot) to 2.20 V (ss_cold) on a falling supply (startup bench, own row hold_release).
+Mdet_sw is 3.5 times Mdet_n, which lowers the level. DET now drives a skewed inverter and a NAND with RDY, so HOLD has a logic edge (its pull-down was later made stronger, hold_kick.md), and Mdet_hys adds a second pull-up while HOLD is asserted, which gives 0.14 to 0.18 V of hysteresis. On the extracted core the release lies at 1.88 V (ss_hot) to 2.32 V (ss_cold) on 1 ms ramps and 2.04 to 2.43 V on 10 us ramps, and HOLD is asserted again at 1.72 V (ss_hot) to 2.20 V (ss_cold) on a falling supply (startup bench, own row hold_release).
 
 The first buffered version pulled HOLD low while the supply passed 0.6 to 0.9 V. Below one threshold the three-diode mirror, 80 times wider than the long pull-up, wins in weak inversion. The NAND with RDY keeps HOLD high until the bias loop conducts.
 
