@@ -1,14 +1,14 @@
 # cowrie-echo
 
-cowrie-echo is the receive low-noise amplifier of one element channel in a handheld ultrasound probe ASIC, delivered as a hard macro on IHP SG13G2.
+cowrie-echo is the receive low-noise amplifier of one element channel in a handheld ultrasound probe ASIC on IHP SG13G2. Its core, lna_core, is drawn, and the rest of the macro is still schematic.
 It amplifies the transducer's echo by 15 dB from below 20 kHz to beyond 15 MHz with under 5 nV/rtHz at 5 MHz, runs on sg13_hv devices from a single 3.0 to 3.6 V supply over 0 to 85 C, and needs no trim.
-A charge-injection test mode lets a wafer tester prove each channel's gain without a transducer.
+A charge-injection test mode lets a wafer tester check each channel's feedback capacitor ratio and loop without a transducer. It does not check Cin, the input capacitor that sets the gain with Cf.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro, its pins, its operating conditions and its characteristics over the corners.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/cowrie_echo.toml` as called by `make test` on this tree: lna_core is the extracted layout (Magic's capacitance, parallel fingers merged by scripts/merge_fingers.tcl), and fbnet, testsw, vmid and wake are schematics with estimated wire loads.
+Every figure below comes from `signoff run signoff/cowrie_echo.toml` as called by `make test` on this tree, unless it names another run. lna_core is the extracted layout and fbnet, testsw, vmid and wake are schematics with estimated wire loads. The extraction carries Magic's wiring capacitance, each n-well's junction capacitance from its drawn area and perimeter (scripts/wells.tcl), each poly resistor's body capacitance shared between its ends (scripts/bodies.tcl), and parallel fingers merged into one device of ng fingers (scripts/merge_fingers.tcl).
 The specification's corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C), with IREF at 20, 18, 18 and 22 uA.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
@@ -43,7 +43,7 @@ The specification's corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold 
 
 The tester's sequence figures give the worst of 12 mismatch samples. In normal mode the same TEST_IN step reaches OUT at no more than 1.9e-5 % of the test-mode step.
 Extraction raises the noise at ss_hot from 3.50 nV/rtHz on the schematic to 3.89 nV/rtHz.
-From `signoff run signoff/lna_core.toml` on the extracted core alone: bias settling 0.003 us at every corner, open-loop HD2 -54.1 dBc and HD3 -63.9 dBc at ss_hot (own rows, at most -42 and -44 dBc), and no extracted capacitance between OUT and INP (own row, at most 3 fF).
+From `signoff run signoff/lna_core.toml`, which checks the drawn core's layout (DRC, LVS, extraction) and runs its own benches on the extracted core, with fbnet as the open-loop bench's load and the schematic cells around it in the startup bench: bias settling 0.003 us at every corner, open-loop HD2 -54.1 dBc and HD3 -63.9 dBc at ss_hot (own rows, at most -42 and -44 dBc), and no extracted capacitance between OUT and INP (own row, at most 3 fF).
 The model rows come from the model bench, which fits model/lna_ota.va to the extracted core at each corner and compares the two in the same macro; the fitted parameters are in the datasheet.
 The crossings of the specification's ranges are in doc/crossings.md, and the long runs on the model (THD from 1 to 15 MHz, a train of echoes) are in doc/longrun.md.
 
@@ -55,7 +55,7 @@ make test   # tcltest cases of the scripts, then signoff run on every configurat
 ```
 
 `make` needs xschem, ngspice, Magic, netgen, the klayout module of $PYTHON_EXE and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
-`make layout` writes build/layout/lna_core.gds, and `make extract` writes build/extracted/lna_core.merged.spice, which both configurations simulate.
+`make layout` writes build/layout/lna_core.gds, and `make extract` writes build/extracted/lna_core.merged.spice, which both configurations simulate, and build/extracted/lna_core.fingers.spice, the same netlist with one device a finger (`-D form=fingers` selects it).
 `.ci/run` installs what is missing from Debian's packages and calls `make test`, then prints the analysis seconds of each bench and signoff/pending.
 `crossings/run.sh` runs the shortest benches at the crossing corners, outside CI.
 Outside CI too, `make model-fit` fits the model at the four corners, `make longrun` runs the long THD records, the echo train and the spot check on it and writes doc/longrun.md, and `make datasheet` (after `make test` and `make longrun` on the same tree) draws doc/plots and writes doc/datasheet.md from doc/datasheet.in.
@@ -107,14 +107,16 @@ At power-up a precharge cell holds INP at VMID and OUT at INN until the bias loo
 | OUT | output | amplifier output at VMID, drives 5 pF and the next stage |
 | TEST_IN | input | tester step input of the test capacitor; tie to VSS in the application |
 | TEST_EN | input | VDD-level CMOS, high selects test mode |
-| IREF | input | reference current pushed into the macro, 20 uA nominal, within 10 % over corners |
-| PWR_OK | input | VDD-level CMOS from the chip's supply supervisor, asserted once VDD has settled and deasserted when it dips |
+| IREF | input | reference current pushed into the macro, 20 uA nominal, within 10 % over corners; the macro stays off while it is missing |
+| PWR_OK | input | VDD-level CMOS from the chip's supply supervisor, asserted once VDD has settled, low whenever VDD is below 2.7 V |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
 In test mode a 100 mV step at TEST_IN gives a -100 mV step at OUT, read 150 ns after the edge, because Ctest equals Cf.
-TEST_EN may rise any time after WAKE has fallen and fall any time after that, with TEST_IN high or low; each edge ties OUT to INN for about 0.3 us, so OUT is back at VMID well within 2 us.
+TEST_EN may rise any time after WAKE has fallen and fall at least 2 us later, with TEST_IN high or low. Each edge ties OUT to INN for about 0.3 us, so OUT is back at VMID well within 2 us. TEST_EN must be low during supply ramps and dips and must not change while the channel receives, because an edge in the middle of an echo leaves OUT off VMID for tens of microseconds.
 WAKE falls about 1 us after RDY and PWR_OK are both high, so PWR_OK must not be asserted before the supply has settled.
-Below about 2.3 V (2.6 V at ss_cold) HOLD keeps the input tail off, so the amplifier cannot ring while the output stage is starved during a ramp or a dip.
+Until the supply passes 1.88 to 2.43 V over the corners HOLD keeps the input tail off, so the amplifier cannot ring while the output stage is starved during a ramp or a dip. HOLD is asserted again about 0.15 V lower on a falling supply.
+PWR_OK must be low whenever VDD is below 2.7 V, and below 2.7 V the supply must fall no faster than 1 V/us. A droop that stays above 2.7 V may leave PWR_OK high.
+With IREF missing the bias and the output stage stay off and WAKE stays high, and the macro draws under 0.3 of its operating current.
 
 ## Layout
 
@@ -132,9 +134,9 @@ The project needs `signoff`, which runs the benches in `benches/` and the comman
 Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the project's one list of what is not met or not built yet, each with its reason.
 
-signoff/cowrie_echo.toml judges the macro with lna_core extracted. signoff/lna_core.toml judges the drawn core alone: DRC, LVS, extraction, bias settling, open-loop distortion and OUT-to-INP coupling.
+signoff/cowrie_echo.toml judges the macro with lna_core extracted. signoff/lna_core.toml judges the drawn core: DRC, LVS and extraction of its layout, and bias settling, open-loop distortion and OUT-to-INP coupling on the extracted core, which its benches place in the macro's schematic cells (startup) or load with fbnet (openloop).
 Each plain bench prints its operating point before any figure, and `scripts/post.tcl` fails the run unless that point converged without ngspice's transient fallback and INP and OUT lie within 20 mV of VMID.
-The startup and margin benches are Tcl commands that find each device of the core by its drain, gate and source nets in the netlist that signoff gives them, add up split devices, leave out dummies, write their own decks and fail when a device is missing.
+The startup, margin and soa benches are Tcl commands that find each device by its nets in the netlist that signoff gives them, write their own decks and fail when a device is missing. The soa bench finds every device of the macro, the core's and the schematic cells' alike, and holds every pair of terminals and every node to the device ratings.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -147,18 +149,21 @@ The startup and margin benches are Tcl commands that find each device of the cor
 | ac | gain_5mhz_db, f_low_khz, f_high_mhz | AC analysis, OUT over INP, transducer source, 5 pF load |
 | noise | vn_5mhz_nv | output noise over the gain at 5 MHz, transducer resistance noiseless |
 | loop | pm_deg | Tian's double injection between lna_core's OUT and everything it drives |
-| startup | settle_us, ripple_mv, dip_settle_us, dip_offset_mv | command: supply ramp of tramp (10 us unless set); VDD and VDDB pin currents, tail, both folding sinks, both replica stacks and the output device, each held to its operating point at full supply; OUT's ringing while WAKE is high; with the 10 us ramp also a dip to 1.0 V for 5 us with PWR_OK low |
+| startup | settle_us, ripple_mv, release_v, dip_settle_us, dip_offset_mv, droop_out_mv, assert_v, iref_open_ratio, late_settle_us, late_out_mv | command: supply ramp of tramp (10 us unless set) at a largest step of 20 ns; VDD and VDDB pin currents, tail, both folding sinks, both replica stacks and the output device, each held to its operating point at full supply; OUT's ringing while WAKE is high; the supply at which HOLD releases. With the 10 us ramp also a dip to 1.0 V for 5 us with PWR_OK low, a droop of 0.3 V for 5 us with PWR_OK high, a slow fall and rise for HOLD's levels, IREF open, and IREF arriving 50 us after PWR_OK |
 | margin | margin_mv, iq_ua, iq_per_iref | command: VDS less VDSAT of 31 devices at rest and under 1.8 Vpp at 5 MHz; output quiescent current |
 | thd | thd_dbc, hd2_dbc, hd3_dbc | 1.8 Vpp at OUT, 8 coherent periods after 4 to settle, linearised to a 0.25 ns grid, Hann window |
 | power | power_mw | supply ramp, average supply power 2 to 5 us after WAKE falls, IREF included |
-| teststep | error_pct, feedthrough_pct | 100 mV TEST_IN step with a 5 ns edge from 50 Ohm, INP on a 1 pF pad, read 150 ns after the edge; the same step with TEST_EN low |
+| teststep | error_pct, feedthrough_db | 100 mV TEST_IN step with a 5 ns edge from 50 Ohm, INP on a 1 pF pad, read 150 ns after the edge; with TEST_EN low, TEST_IN to OUT by AC analysis, largest from 20 kHz to 15 MHz |
 | echo | gain_db | full-scale 12-cycle 5 MHz burst from the transducer, from the operating point |
 | powerup | gain_db | 10 us supply ramp, WAKE, a test-mode excursion, then a full-scale burst |
 | ramp | offset_mv | INP and OUT against VMID 5 us after PWR_OK, for 10 us, 100 us and 1 ms ramps |
-| mode | step_error_pct, entry_offset_mv, exit_offset_mv, echo_gain_db, echo_headroom_v | 10 us ramp, TEST_EN high at 12 us, a 100 mV step at 13 us read at 150 ns, exit at 15 us with TEST_IN high, a full-scale echo at 18 us; entry offset read before the step, exit offset 2 us after the exit |
+| mode | step_error_pct, entry_offset_mv, exit_offset_mv | INP on its 1 pF wafer pad: 10 us ramp, TEST_EN high at 12 us, a 100 mV step at 13 us read at 150 ns, exit at 15 us with TEST_IN high; entry offset read before the step, exit offset 2 us after the exit |
+| testecho | gain_db, headroom_v | the same sequence with the transducer on INP, then a full-scale echo at 18 us |
+| toggle | offset_mv, recovery_us | TEST_EN high for 0.5 us in the middle of a full-scale echo, tt, for the datasheet only (no row) |
 | psrr | psrr_1khz_db, psrr_100khz_db, psrr_1mhz_db, psrr_5mhz_db | supply to OUT over INP to OUT, each by AC analysis |
 | openloop | hd2_dbc, hd3_dbc | lna_core alone at 1.8 Vpp and 5 MHz, loaded by 5 pF and fbnet, DC point held by a lag-lead servo |
 | coupling | out_inp_ff | command: capacitance between OUT and INP in the extracted netlist |
+| soa | terminal_v, excursion_v | command: every device of the macro found by its nets; a 10 us ramp and a dip to 1.0 V at 1 V/us with PWR_OK from a supervisor at 2.7 V, the tester's sequence on the pad, and a burst 10 times full scale; the largest voltage between two terminals of any device and the largest excursion of any node beyond a rail |
 | overload | recovery_us, gain_db, baseline_mv | a 12-cycle 5 MHz burst 10 times full scale from the transducer, then a full-scale echo 3 us after it |
 | model | gain_error_db, vn_fit_nv, gbw_fit_mhz, cpu_ratio and the fitted parameters | command: open-loop AC, two admittance runs, noise, an overdriven step and open-loop distortion of the core, the fit, then the macro around the fitted model and around the transistors |
 
