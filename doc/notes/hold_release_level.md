@@ -15,4 +15,6 @@ The sharper release edge made the extracted core fail to converge through the re
 
 The temperature spread remains. The levels of the row span 1.88 to 2.43 V, which leaves 0.08 V to the 1.8 V limit and 0.07 V to the 2.5 V limit. With HOLD defeated the ringing (schematic, 100 us ramp) stops at 1.55 V (ff_cold), 1.65 V (tt), 1.73 V (ss_hot) and 1.85 V (ss_cold), so the re-assertion level at ss_hot sits at the top of that window and a slowly falling supply could ring there briefly with WAKE high. On 1 us ramps the release reads 2.54 to 2.83 V because the ramp outruns the detector, and the row holds the 10 us and 1 ms ramps only.
 
-At the crossings (startup bench outside CI, extracted core, before Mbp1_off was weakened) the hot corners fall under 1.8 V: on 1 ms ramps the release reads 1.52 V at ff_hot_low, 1.68 V at sf_hot, 1.70 V at tt_hot_bcs and 1.73 V at fs_hot, and 1.69 V at ff_hot_low on a 10 us ramp. After the release OUT rises from VSS back to VMID with two or three damped swings of the loop, which read 53.4 mV (ff_hot_low), 22.8 mV (tt_hot_bcs) and 20.8 mV (ss_hot_bcs) on 1 ms ramps and 20.5 mV at ff_hot_low on a 10 us ramp. The cold crossings stay at or under 2.44 V with no ripple. Mending these needs a detector with a smaller temperature coefficient than three thresholds in series.
+At the crossings (startup bench outside CI, extracted core, with the keeper) the hot corners fall under 1.8 V: on 1 ms ramps the release reads 1.518 V at ff_hot_low, 1.678 V at sf_hot, 1.704 V at tt_hot_bcs and 1.726 V at fs_hot, and 1.694 V at ff_hot_low on a 10 us ramp. On the slow fall to 1.5 V HOLD is asserted at 1.51 to 1.56 V at sf_hot, fs_hot and tt_hot_bcs and not at all at ff_hot_low. The cold crossings release at 1.98 to 2.44 V, and their ripple is 0 on 1 ms ramps and at most 15.5 mV on 10 us ramps (ss_cold_high, 3.6 to 4.1 us into the ramp, well before the release).
+
+After the release OUT falls from near VDD to VSS, stays there for about 0.4 us and rises to VMID in one damped recovery of about 0.6 us, with two small dips on the way. The ramp ripple measure reads the rise from VSS and the first dip as alternating swings, so it gives 56.3 mV at ff_hot_low (the dip from 0.503 to 0.447 V), 24.0 mV at tt_hot_bcs and 21.5 mV at ss_hot_bcs on 1 ms ramps, and 13.2 mV at ff_hot_low on a 10 us ramp. None of these is sustained ringing. Mending the release level needs a detector with a smaller temperature coefficient than three thresholds in series.
