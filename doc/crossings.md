@@ -9,6 +9,8 @@ crossings/run.sh        # signoff sim crossings/crossings.toml BENCH -j 3
 
 crossings/run.sh runs ac, noise, loop, margin and soa at every crossing, the startup bench at its default 10 us ramp (which carries the dip, the droop, the slow fall for HOLD's levels, IREF open and late IREF) and again at 1 us and 1 ms ramps, and teststep with 12 mismatch samples at the sf and fs crossings.
 
+The figures below come from one pass of those commands on this tree, except that the 1 us and 1 ms startup runs were made with `--at tramp=1u,10u,1m` in one call (their 10 us figures agree with the plain run).
+
 | Corner | Process | Supply (V) | Temperature (C) | Passives | IREF (uA) |
 |---|---|---|---|---|---|
 | ff_hot_low | ff | 3.0 | 85 | bcs | 22 |
@@ -81,7 +83,7 @@ The test step error over 12 mismatch samples was 0.444 to 0.497 % at sf_hot, 0.5
 ## Misses
 
 1. ff_hot_wcs has no operating point with the extracted core, so every bench stops there. The circuit has one: a DC sweep of the supply reaches VMID and OUT at 1.798 V, and `op` converges from that solution. Gmin stepping fails because VMID is a 7 MOhm node, as described in doc/notes/ff_hot_wcs_operating_point.md. No small and safe design change was found, since only a stronger VMID divider converges and the 14 MOhm halves are needed for the droop. The same failure stopped the margin bench at fs_hot and the second operating point of teststep's sample 10 at sf_cold.
-2. HOLD releases under 1.8 V on the 1 ms ramp at ff_hot_low (1.518 V), sf_hot (1.678 V), tt_hot_bcs (1.704 V) and fs_hot (1.726 V), and on the 10 us ramp at ff_hot_low (1.694 V). At the four corners the row holds.
+2. HOLD releases under 1.8 V on the 1 ms ramp at ff_hot_low (1.518 V), sf_hot (1.678 V), tt_hot_bcs (1.704 V) and fs_hot (1.726 V), and on the 10 us ramp at ff_hot_low (1.694 V). At the four corners of the sign-off the row holds (1.88 to 2.43 V in the sign-off runs, not repeated here).
 3. The ramp ripple row reads 56.3 mV (ff_hot_low), 24.0 mV (tt_hot_bcs) and 21.5 mV (ss_hot_bcs) on the 1 ms ramp. This is not ringing. At HOLD's release OUT falls from near VDD to VSS, stays there for 0.4 us, and then rises to VMID in one damped recovery of about 0.6 us with two small dips on the way (at ff_hot_low 0.503 V to 0.447 V and 0.603 V to 0.591 V). The ripple measure reads the step from VSS and the first dip as alternating swings. Every cold crossing reads 0 mV on the 1 ms ramp.
 4. The slow fall to 1.5 V does not assert HOLD at ff_hot_low, so its hysteresis there is not measured. HOLD is asserted at 1.51 to 1.56 V at sf_hot, fs_hot and tt_hot_bcs. This has no row of its own.
 5. The soa excursion exceeds 0.5 V at ff_hot_low (0.544 V), sf_hot (0.522 V) and fs_hot (0.502 V), and reads 0.500 V at tt_hot_bcs (0.50005 V before rounding). The nodes are the floating stack nodes of wake's Schmitt trigger (PSTACK) and of its NAND (STACK) during the dip. When PWR_OK falls, PSTACK is left at a threshold above VSS with both of its PMOS off, and it then follows the n-well down with the 1 V/us fall of the supply to 0.54 V below VSS. STACK is left at VDD less a threshold (2.04 V at ff_hot_low) and sinks only to 1.51 V while the supply falls to 1.0 V. Both junctions stay reverse biased. The largest terminal voltage is 3.77 V (ss_cold_high), within 3.8 V.
