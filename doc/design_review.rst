@@ -6,6 +6,7 @@ Cases 1 to 11 come from that check, and the plan already carried their fixes whe
 Cases 12 to 14 were raised later from the plan and the specification, without simulation, and each was then run on the shortest bench that shows it where the part exists.
 Cases 15 to 24 come from reading the schematic's waveforms and operating points, with held-out benches, and from the crossings of the specification's ranges.
 Cases 25 to 27 come from the model, its fit and its long runs, and from the datasheet's overload figure.
+Cases 28 to 38 come from a third reading of the extracted core (netlists, layout, model, scripts and operating points) with held-out runs: sequences, mismatch seeds that the project had not used, extraction, loop and crossings.
 The last two columns name the bench or test that covers each case and what its run gave.
 
 .. list-table::
@@ -35,7 +36,7 @@ The last two columns name the bench or test that covers each case and what its r
      - blocks bias_settle
      - The bias generator has its own supply pin VDDB. The startup bench reads VDDB and VDD through 0 V probes in its own top.
      - startup bench
-     - Run. Every current read is within 1 % of its final value 0.003 us after the ramp at every corner, and the echo after power-up reads 15.17 dB at tt.
+     - Run with the extracted core. Every current read is within 1 % of its final value 0.003 to 0.004 us after the ramp at every corner, and the echo after power-up reads 15.09 dB at tt.
    * - 4
      - A millisecond power-up run at 1 ns steps would use the whole sign-off time.
      - costs CI time
@@ -49,10 +50,10 @@ The last two columns name the bench or test that covers each case and what its r
      - ac bench, every corner
      - Run with the extracted core. 15.07 to 15.11 dB over the corners.
    * - 6
-     - A halved input tail raises the noise only to about 4.3 nV/rtHz and the model refits to it, so the planted fault fails no row.
+     - A halved input tail was expected to raise the noise only to about 4.3 nV/rtHz, and the model refits to it, so the planted fault seemed to fail no row. In fact it fails the specification's noise_5mhz at ss_hot (case 38).
      - blocks the fault check
      - The model bench prints its fitted white noise floor vn_fit_nv, held by an own row and a goal 10 % above its worst corner (4.17 nV/rtHz against 3.79 at ss_hot). The halved tail is a planted fault, patched in ota_fc's schematic and in the layout script.
-     - model bench, every corner (own row model_noise_floor, goal); fault tests/faults/halved_tail.patch
+     - model bench, every corner (own row model_noise_floor, goal); noise bench; fault tests/faults/halved_tail.patch in two entries, one for each row
      - Run with the extracted core. The fitted floor is 2.76 to 3.79 nV/rtHz over the corners. With the halved tail patched in, the faults check reads 5.28 nV/rtHz at ss_hot and 4.23 at tt, beyond 4.17, so the fault is caught. On a patched copy the noise bench read 5.51 nV/rtHz at ss_hot (signoff sim).
    * - 7
      - A shunt that tied TC to VMID in normal mode moved VMID by 26 mV for a 100 mV TEST_IN step, and OUT by about 3 mV.

@@ -11,6 +11,8 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro, its pi
 Every figure below comes from `signoff run signoff/cowrie_echo.toml` as called by `make test` on this tree, unless it names another run. lna_core is the extracted layout and fbnet, testsw, vmid and wake are schematics with estimated wire loads. The extraction carries Magic's wiring capacitance, each n-well's junction capacitance from its drawn area and perimeter (scripts/wells.tcl), each poly resistor's body capacitance shared between its ends (scripts/bodies.tcl), and parallel fingers merged into one device of ng fingers (scripts/merge_fingers.tcl).
 The specification's corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C), with IREF at 20, 18, 18 and 22 uA.
 
+The table below has not yet been rewritten for this tree: it gives the sign-off run of commit 349bd6d. `signoff run` on this tree ends SIGNOFF PASS on both configurations, with gain, noise and phase margin as below, f_low 5.3 to 10.9 kHz, PSRR at 1 kHz 26.0 to 32.4 dB, THD -56.9 dBc at ss_hot, HOLD's release 1.88 to 2.40 V, at most 3.75 V between two terminals of any device and at most 0.46 V beyond a rail (soa), and IREF-open current at most 0.29 of the operating current.
+
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | gain at 5 MHz (dB) | 14.5 to 15.5 | 15.09 | 15.07 | 15.07 | 15.11 |

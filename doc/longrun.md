@@ -9,9 +9,9 @@ Every figure comes from the model, except the extracted core's row in the spot c
 
 | Run | Make target | Commit | Date | Wall time (s) | CPU time (s) |
 |---|---|---|---|---|---|
-| thd | longrun-thd | ed06eec+changes | 2026-12-23 04:34 UTC | 282.5 | 651.3 |
-| echo | longrun-echo | ed06eec+changes | 2026-12-23 04:37 UTC | 137.6 | 266.5 |
-| check | longrun-check | ed06eec+changes | 2026-12-23 04:39 UTC | 95.4 | 174.8 |
+| thd | longrun-thd | b46d3d3+changes | 2026-12-23 10:07 UTC | 453.1 | 772.8 |
+| echo | longrun-echo | b46d3d3+changes | 2026-12-23 10:11 UTC | 184.0 | 316.1 |
+| check | longrun-check | b46d3d3+changes | 2026-12-23 10:13 UTC | 113.3 | 223.5 |
 
 ## Distortion
 
@@ -24,49 +24,49 @@ The OUT swing column is the peak-to-peak value of the whole record.
 
 | Frequency (MHz) | Wanted OUT (Vpp) | THD (dBc) | HD2 (dBc) | HD3 (dBc) | OUT swing (Vpp) | Against -40 dBc | From |
 |---|---|---|---|---|---|---|---|
-| 1 | 1.8 | -75.99 | -77.21 | -82.11 | 1.8045 | below, for information | model |
-| 2 | 1.8 | -70.32 | -71.19 | -77.73 | 1.8019 | below, for information | model |
-| 5 | 1.8 | -62.70 | -62.99 | -74.60 | 1.8013 | met, stretch met | model |
-| 10 | 1.8 | -47.45 | -56.64 | -48.00 | 1.8004 | below, for information | model |
-| 15 | 1.8 | -37.98 | -53.31 | -38.12 | 1.7888 | above, for information | model |
-| 5 | 0.9 | -69.18 | -69.25 | -86.97 | 0.9007 | below, for information | model |
-| 5 | 2.4 | -59.71 | -60.23 | -69.25 | 2.4014 | below, for information | model |
+| 1 | 1.8 | -75.06 | -76.04 | -82.00 | 1.8045 | below, for information | model |
+| 2 | 1.8 | -69.33 | -70.02 | -77.61 | 1.8019 | below, for information | model |
+| 5 | 1.8 | -61.58 | -61.81 | -74.46 | 1.8013 | met, stretch met | model |
+| 10 | 1.8 | -47.15 | -55.43 | -47.85 | 1.8004 | below, for information | model |
+| 15 | 1.8 | -37.86 | -52.09 | -38.04 | 1.7885 | above, for information | model |
+| 5 | 0.9 | -68.02 | -68.08 | -86.84 | 0.9007 | below, for information | model |
+| 5 | 2.4 | -58.64 | -59.05 | -69.11 | 2.4014 | below, for information | model |
 
 ### ss_hot (3.0 V, 85 °C, IREF 18 uA)
 
 | Frequency (MHz) | Wanted OUT (Vpp) | THD (dBc) | HD2 (dBc) | HD3 (dBc) | OUT swing (Vpp) | Against -40 dBc | From |
 |---|---|---|---|---|---|---|---|
-| 1 | 1.8 | -71.68 | -73.30 | -76.74 | 1.8038 | below, for information | model |
-| 2 | 1.8 | -66.14 | -67.26 | -72.59 | 1.8014 | below, for information | model |
-| 5 | 1.8 | -58.26 | -58.98 | -66.39 | 1.8009 | met, stretch met | model |
-| 10 | 1.8 | -42.15 | -52.83 | -42.54 | 1.7951 | below, for information | model |
-| 15 | 1.8 | -34.71 | -50.95 | -34.82 | 1.7361 | above, for information | model |
-| 5 | 0.9 | -65.16 | -65.35 | -78.88 | 0.9007 | below, for information | model |
-| 5 | 2.4 | -54.87 | -56.11 | -60.92 | 2.4005 | below, for information | model |
+| 1 | 1.8 | -70.87 | -72.19 | -76.69 | 1.8038 | below, for information | model |
+| 2 | 1.8 | -65.26 | -66.15 | -72.54 | 1.8014 | below, for information | model |
+| 5 | 1.8 | -57.27 | -57.86 | -66.21 | 1.8009 | met, stretch met | model |
+| 10 | 1.8 | -41.95 | -51.68 | -42.44 | 1.7951 | below, for information | model |
+| 15 | 1.8 | -34.67 | -49.85 | -34.82 | 1.7340 | above, for information | model |
+| 5 | 0.9 | -64.08 | -64.24 | -78.70 | 0.9007 | below, for information | model |
+| 5 | 2.4 | -53.96 | -54.99 | -60.73 | 2.4005 | below, for information | model |
 
 ### ss_cold (3.0 V, 0 °C, IREF 18 uA)
 
 | Frequency (MHz) | Wanted OUT (Vpp) | THD (dBc) | HD2 (dBc) | HD3 (dBc) | OUT swing (Vpp) | Against -40 dBc | From |
 |---|---|---|---|---|---|---|---|
-| 1 | 1.8 | -73.44 | -75.23 | -78.14 | 1.8031 | below, for information | model |
-| 2 | 1.8 | -67.93 | -69.20 | -73.88 | 1.8011 | below, for information | model |
-| 5 | 1.8 | -60.32 | -60.96 | -68.92 | 1.8011 | met, stretch met | model |
-| 10 | 1.8 | -43.37 | -54.67 | -43.71 | 1.7978 | below, for information | model |
-| 15 | 1.8 | -34.65 | -51.97 | -34.74 | 1.7627 | above, for information | model |
-| 5 | 0.9 | -67.17 | -67.33 | -81.42 | 0.9007 | below, for information | model |
-| 5 | 2.4 | -56.97 | -58.09 | -63.43 | 2.4009 | below, for information | model |
+| 1 | 1.8 | -72.52 | -73.97 | -77.98 | 1.8031 | below, for information | model |
+| 2 | 1.8 | -66.91 | -67.93 | -73.71 | 1.8011 | below, for information | model |
+| 5 | 1.8 | -59.19 | -59.68 | -68.85 | 1.8011 | met, stretch met | model |
+| 10 | 1.8 | -43.14 | -53.35 | -43.58 | 1.7978 | below, for information | model |
+| 15 | 1.8 | -34.56 | -50.66 | -34.69 | 1.7613 | above, for information | model |
+| 5 | 0.9 | -65.93 | -66.06 | -81.37 | 0.9007 | below, for information | model |
+| 5 | 2.4 | -55.93 | -56.80 | -63.36 | 2.4009 | below, for information | model |
 
 ### ff_cold (3.6 V, 0 °C, IREF 22 uA)
 
 | Frequency (MHz) | Wanted OUT (Vpp) | THD (dBc) | HD2 (dBc) | HD3 (dBc) | OUT swing (Vpp) | Against -40 dBc | From |
 |---|---|---|---|---|---|---|---|
-| 1 | 1.8 | -79.45 | -80.35 | -86.74 | 1.8058 | below, for information | model |
-| 2 | 1.8 | -73.68 | -74.34 | -82.17 | 1.8029 | below, for information | model |
-| 5 | 1.8 | -66.08 | -66.18 | -82.59 | 1.8014 | met, stretch met | model |
-| 10 | 1.8 | -52.53 | -59.84 | -53.43 | 1.8017 | below, for information | model |
-| 15 | 1.8 | -42.11 | -56.06 | -42.29 | 1.8003 | below, for information | model |
-| 5 | 0.9 | -72.35 | -72.37 | -94.87 | 0.9007 | below, for information | model |
-| 5 | 2.4 | -63.32 | -63.49 | -77.33 | 2.4018 | below, for information | model |
+| 1 | 1.8 | -78.46 | -79.18 | -86.60 | 1.8059 | below, for information | model |
+| 2 | 1.8 | -72.64 | -73.18 | -82.03 | 1.8029 | below, for information | model |
+| 5 | 1.8 | -64.93 | -65.00 | -82.49 | 1.8014 | met, stretch met | model |
+| 10 | 1.8 | -52.15 | -58.63 | -53.26 | 1.8017 | below, for information | model |
+| 15 | 1.8 | -41.92 | -54.82 | -42.15 | 1.8003 | below, for information | model |
+| 5 | 0.9 | -71.18 | -71.20 | -94.77 | 0.9007 | below, for information | model |
+| 5 | 2.4 | -62.18 | -62.32 | -77.22 | 2.4018 | below, for information | model |
 
 ## Echo train
 
@@ -78,95 +78,95 @@ Every gain must lie within 14.5 to 15.5 dB and every baseline within 20 mV.
 
 ### tt (3.3 V, 27 °C, IREF 20 uA)
 
-The small-signal gain at 5 MHz is 15.098 dB (model).
+The small-signal gain at 5 MHz is 15.100 dB (model).
 
 | Burst | Source (mV peak) | INP (mVpp) | OUT (mVpp) | Gain (dB) | Error (dB) | Baseline (mV) | Verdict | From |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 3.0889 | 3.1660 | 18.005 | 15.098 | 0.000 | 0.15 | met | model |
-| 2 | 4.1989 | 4.3036 | 24.475 | 15.098 | 0.000 | 0.15 | met | model |
-| 3 | 5.7078 | 5.8503 | 33.271 | 15.098 | 0.000 | 0.15 | met | model |
-| 4 | 7.7590 | 7.9525 | 45.227 | 15.098 | 0.000 | 0.16 | met | model |
-| 5 | 10.5472 | 10.8103 | 61.480 | 15.098 | 0.000 | 0.16 | met | model |
-| 6 | 14.3374 | 14.6949 | 83.572 | 15.098 | 0.000 | 0.16 | met | model |
-| 7 | 19.4896 | 19.9761 | 113.607 | 15.098 | 0.000 | 0.16 | met | model |
-| 8 | 26.4934 | 27.1539 | 154.427 | 15.098 | 0.000 | 0.17 | met | model |
-| 9 | 36.0139 | 36.9128 | 209.927 | 15.098 | 0.000 | 0.18 | met | model |
-| 10 | 48.9558 | 50.1763 | 285.358 | 15.098 | 0.000 | 0.19 | met | model |
-| 11 | 66.5483 | 68.2077 | 387.902 | 15.098 | 0.000 | 0.20 | met | model |
-| 12 | 90.4629 | 92.7210 | 527.309 | 15.098 | 0.000 | 0.22 | met | model |
-| 13 | 122.9713 | 126.0378 | 716.776 | 15.098 | 0.000 | 0.24 | met | model |
-| 14 | 167.1619 | 171.3351 | 974.363 | 15.097 | 0.000 | 0.28 | met | model |
-| 15 | 227.2325 | 232.9001 | 1324.434 | 15.097 | -0.001 | 0.32 | met | model |
-| 16 | 308.8900 | 316.6048 | 1800.301 | 15.097 | -0.001 | 0.38 | met | model |
+| 1 | 3.0883 | 3.1654 | 18.005 | 15.100 | 0.000 | 0.15 | met | model |
+| 2 | 4.1981 | 4.3028 | 24.475 | 15.100 | 0.000 | 0.15 | met | model |
+| 3 | 5.7067 | 5.8491 | 33.271 | 15.100 | 0.000 | 0.15 | met | model |
+| 4 | 7.7574 | 7.9509 | 45.227 | 15.100 | 0.000 | 0.15 | met | model |
+| 5 | 10.5450 | 10.8081 | 61.480 | 15.100 | 0.000 | 0.16 | met | model |
+| 6 | 14.3345 | 14.6920 | 83.572 | 15.100 | 0.000 | 0.16 | met | model |
+| 7 | 19.4857 | 19.9721 | 113.607 | 15.100 | 0.000 | 0.16 | met | model |
+| 8 | 26.4880 | 27.1485 | 154.428 | 15.100 | 0.000 | 0.17 | met | model |
+| 9 | 36.0066 | 36.9055 | 209.928 | 15.100 | 0.000 | 0.18 | met | model |
+| 10 | 48.9458 | 50.1671 | 285.362 | 15.100 | 0.000 | 0.18 | met | model |
+| 11 | 66.5348 | 68.1952 | 387.909 | 15.100 | 0.000 | 0.20 | met | model |
+| 12 | 90.4445 | 92.7025 | 527.309 | 15.099 | 0.000 | 0.21 | met | model |
+| 13 | 122.9462 | 126.0121 | 716.776 | 15.099 | 0.000 | 0.24 | met | model |
+| 14 | 167.1278 | 171.2992 | 974.351 | 15.099 | 0.000 | 0.27 | met | model |
+| 15 | 227.1862 | 232.8596 | 1324.461 | 15.099 | -0.001 | 0.31 | met | model |
+| 16 | 308.8270 | 316.5327 | 1800.283 | 15.098 | -0.001 | 0.37 | met | model |
 
 ### ss_hot (3.0 V, 85 °C, IREF 18 uA)
 
-The small-signal gain at 5 MHz is 15.085 dB (model).
+The small-signal gain at 5 MHz is 15.088 dB (model).
 
 | Burst | Source (mV peak) | INP (mVpp) | OUT (mVpp) | Gain (dB) | Error (dB) | Baseline (mV) | Verdict | From |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 3.0928 | 3.1707 | 18.005 | 15.085 | 0.000 | 0.16 | met | model |
-| 2 | 4.2042 | 4.3100 | 24.476 | 15.085 | 0.000 | 0.16 | met | model |
-| 3 | 5.7150 | 5.8588 | 33.271 | 15.085 | 0.000 | 0.16 | met | model |
-| 4 | 7.7687 | 7.9643 | 45.227 | 15.085 | 0.000 | 0.16 | met | model |
-| 5 | 10.5605 | 10.8262 | 61.480 | 15.085 | 0.000 | 0.16 | met | model |
-| 6 | 14.3555 | 14.7165 | 83.574 | 15.085 | 0.000 | 0.17 | met | model |
-| 7 | 19.5142 | 20.0055 | 113.606 | 15.085 | 0.000 | 0.17 | met | model |
-| 8 | 26.5267 | 27.1940 | 154.431 | 15.085 | 0.000 | 0.17 | met | model |
-| 9 | 36.0593 | 36.9666 | 209.927 | 15.085 | 0.000 | 0.18 | met | model |
-| 10 | 49.0174 | 50.2513 | 285.364 | 15.085 | 0.000 | 0.19 | met | model |
-| 11 | 66.6321 | 68.3091 | 387.910 | 15.085 | 0.000 | 0.20 | met | model |
-| 12 | 90.5768 | 92.8572 | 527.287 | 15.085 | 0.000 | 0.21 | met | model |
-| 13 | 123.1262 | 126.2239 | 716.768 | 15.085 | 0.000 | 0.23 | met | model |
-| 14 | 167.3724 | 171.5831 | 974.303 | 15.084 | -0.001 | 0.26 | met | model |
-| 15 | 227.5187 | 233.2487 | 1324.291 | 15.083 | -0.002 | 0.30 | met | model |
-| 16 | 309.2790 | 317.0703 | 1799.901 | 15.082 | -0.003 | 0.35 | met | model |
+| 1 | 3.0919 | 3.1698 | 18.005 | 15.087 | 0.000 | 0.16 | met | model |
+| 2 | 4.2030 | 4.3088 | 24.475 | 15.087 | 0.000 | 0.16 | met | model |
+| 3 | 5.7134 | 5.8572 | 33.271 | 15.088 | 0.000 | 0.16 | met | model |
+| 4 | 7.7665 | 7.9620 | 45.227 | 15.087 | 0.000 | 0.16 | met | model |
+| 5 | 10.5574 | 10.8232 | 61.480 | 15.088 | 0.000 | 0.16 | met | model |
+| 6 | 14.3513 | 14.7124 | 83.574 | 15.088 | 0.000 | 0.17 | met | model |
+| 7 | 19.5086 | 19.9998 | 113.606 | 15.087 | 0.000 | 0.17 | met | model |
+| 8 | 26.5191 | 27.1863 | 154.431 | 15.088 | 0.000 | 0.17 | met | model |
+| 9 | 36.0489 | 36.9562 | 209.927 | 15.088 | 0.000 | 0.18 | met | model |
+| 10 | 49.0033 | 50.2369 | 285.364 | 15.088 | 0.000 | 0.19 | met | model |
+| 11 | 66.6130 | 68.2901 | 387.903 | 15.087 | 0.000 | 0.20 | met | model |
+| 12 | 90.5508 | 92.8305 | 527.292 | 15.087 | 0.000 | 0.21 | met | model |
+| 13 | 123.0908 | 126.1886 | 716.766 | 15.087 | 0.000 | 0.23 | met | model |
+| 14 | 167.3242 | 171.5365 | 974.293 | 15.087 | -0.001 | 0.26 | met | model |
+| 15 | 227.4532 | 233.1840 | 1324.314 | 15.086 | -0.002 | 0.29 | met | model |
+| 16 | 309.1900 | 316.9798 | 1799.905 | 15.084 | -0.003 | 0.34 | met | model |
 
 ### ss_cold (3.0 V, 0 °C, IREF 18 uA)
 
-The small-signal gain at 5 MHz is 15.077 dB (model).
+The small-signal gain at 5 MHz is 15.079 dB (model).
 
 | Burst | Source (mV peak) | INP (mVpp) | OUT (mVpp) | Gain (dB) | Error (dB) | Baseline (mV) | Verdict | From |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 3.0962 | 3.1736 | 18.005 | 15.077 | 0.000 | 0.18 | met | model |
-| 2 | 4.2088 | 4.3140 | 24.476 | 15.077 | 0.000 | 0.18 | met | model |
-| 3 | 5.7213 | 5.8643 | 33.271 | 15.077 | 0.000 | 0.18 | met | model |
-| 4 | 7.7773 | 7.9717 | 45.228 | 15.077 | 0.000 | 0.18 | met | model |
-| 5 | 10.5721 | 10.8364 | 61.480 | 15.077 | 0.000 | 0.19 | met | model |
-| 6 | 14.3712 | 14.7303 | 83.574 | 15.077 | 0.000 | 0.19 | met | model |
-| 7 | 19.5356 | 20.0242 | 113.603 | 15.077 | 0.000 | 0.19 | met | model |
-| 8 | 26.5558 | 27.2197 | 154.432 | 15.077 | 0.000 | 0.19 | met | model |
-| 9 | 36.0988 | 37.0010 | 209.927 | 15.077 | 0.000 | 0.20 | met | model |
-| 10 | 49.0711 | 50.2987 | 285.362 | 15.077 | 0.000 | 0.20 | met | model |
-| 11 | 66.7052 | 68.3735 | 387.905 | 15.077 | 0.000 | 0.21 | met | model |
-| 12 | 90.6761 | 92.9430 | 527.305 | 15.077 | 0.000 | 0.23 | met | model |
-| 13 | 123.2611 | 126.3439 | 716.774 | 15.077 | 0.000 | 0.24 | met | model |
-| 14 | 167.5558 | 171.7486 | 974.309 | 15.076 | -0.001 | 0.26 | met | model |
-| 15 | 227.7681 | 233.4640 | 1324.375 | 15.076 | -0.001 | 0.29 | met | model |
-| 16 | 309.6180 | 317.3708 | 1800.059 | 15.074 | -0.003 | 0.33 | met | model |
+| 1 | 3.0954 | 3.1729 | 18.005 | 15.079 | 0.000 | 0.18 | met | model |
+| 2 | 4.2078 | 4.3130 | 24.476 | 15.079 | 0.000 | 0.18 | met | model |
+| 3 | 5.7199 | 5.8630 | 33.271 | 15.079 | 0.000 | 0.18 | met | model |
+| 4 | 7.7754 | 7.9698 | 45.228 | 15.079 | 0.000 | 0.18 | met | model |
+| 5 | 10.5695 | 10.8338 | 61.480 | 15.079 | 0.000 | 0.18 | met | model |
+| 6 | 14.3677 | 14.7268 | 83.574 | 15.079 | 0.000 | 0.19 | met | model |
+| 7 | 19.5308 | 20.0195 | 113.603 | 15.079 | 0.000 | 0.19 | met | model |
+| 8 | 26.5494 | 27.2132 | 154.432 | 15.079 | 0.000 | 0.19 | met | model |
+| 9 | 36.0901 | 36.9926 | 209.925 | 15.079 | 0.000 | 0.20 | met | model |
+| 10 | 49.0593 | 50.2863 | 285.362 | 15.079 | 0.000 | 0.20 | met | model |
+| 11 | 66.6890 | 68.3577 | 387.901 | 15.079 | 0.000 | 0.21 | met | model |
+| 12 | 90.6541 | 92.9198 | 527.303 | 15.079 | 0.000 | 0.22 | met | model |
+| 13 | 123.2313 | 126.3144 | 716.769 | 15.079 | 0.000 | 0.24 | met | model |
+| 14 | 167.5152 | 171.7028 | 974.327 | 15.079 | 0.000 | 0.26 | met | model |
+| 15 | 227.7129 | 233.4119 | 1324.363 | 15.078 | -0.001 | 0.29 | met | model |
+| 16 | 309.5430 | 317.2913 | 1800.069 | 15.077 | -0.002 | 0.32 | met | model |
 
 ### ff_cold (3.6 V, 0 °C, IREF 22 uA)
 
-The small-signal gain at 5 MHz is 15.116 dB (model).
+The small-signal gain at 5 MHz is 15.117 dB (model).
 
 | Burst | Source (mV peak) | INP (mVpp) | OUT (mVpp) | Gain (dB) | Error (dB) | Baseline (mV) | Verdict | From |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 3.0830 | 3.1595 | 18.005 | 15.116 | 0.000 | 0.13 | met | model |
-| 2 | 4.1910 | 4.2949 | 24.475 | 15.116 | 0.000 | 0.13 | met | model |
-| 3 | 5.6970 | 5.8383 | 33.271 | 15.116 | 0.000 | 0.14 | met | model |
-| 4 | 7.7442 | 7.9362 | 45.226 | 15.116 | 0.000 | 0.14 | met | model |
-| 5 | 10.5272 | 10.7882 | 61.479 | 15.116 | 0.000 | 0.14 | met | model |
-| 6 | 14.3102 | 14.6650 | 83.571 | 15.115 | 0.000 | 0.15 | met | model |
-| 7 | 19.4527 | 19.9349 | 113.603 | 15.116 | 0.000 | 0.15 | met | model |
-| 8 | 26.4431 | 27.0984 | 154.429 | 15.116 | 0.000 | 0.16 | met | model |
-| 9 | 35.9456 | 36.8372 | 209.928 | 15.116 | 0.000 | 0.17 | met | model |
-| 10 | 48.8629 | 50.0737 | 285.361 | 15.116 | 0.000 | 0.18 | met | model |
-| 11 | 66.4221 | 68.0696 | 387.914 | 15.116 | 0.000 | 0.20 | met | model |
-| 12 | 90.2913 | 92.5285 | 527.304 | 15.116 | 0.000 | 0.23 | met | model |
-| 13 | 122.7380 | 125.7824 | 716.792 | 15.115 | 0.000 | 0.27 | met | model |
-| 14 | 166.8447 | 170.9809 | 974.376 | 15.116 | 0.000 | 0.31 | met | model |
-| 15 | 226.8014 | 232.4250 | 1324.483 | 15.115 | 0.000 | 0.38 | met | model |
-| 16 | 308.3040 | 315.9472 | 1800.403 | 15.115 | -0.001 | 0.47 | met | model |
+| 1 | 3.0826 | 3.1590 | 18.005 | 15.117 | 0.000 | 0.13 | met | model |
+| 2 | 4.1903 | 4.2943 | 24.475 | 15.117 | 0.000 | 0.13 | met | model |
+| 3 | 5.6961 | 5.8374 | 33.271 | 15.117 | 0.000 | 0.14 | met | model |
+| 4 | 7.7431 | 7.9351 | 45.226 | 15.117 | 0.000 | 0.14 | met | model |
+| 5 | 10.5256 | 10.7866 | 61.479 | 15.117 | 0.000 | 0.14 | met | model |
+| 6 | 14.3081 | 14.6628 | 83.571 | 15.117 | 0.000 | 0.15 | met | model |
+| 7 | 19.4498 | 19.9320 | 113.603 | 15.117 | 0.000 | 0.15 | met | model |
+| 8 | 26.4392 | 27.0945 | 154.429 | 15.117 | 0.000 | 0.16 | met | model |
+| 9 | 35.9402 | 36.8315 | 209.927 | 15.117 | 0.000 | 0.17 | met | model |
+| 10 | 48.8556 | 50.0672 | 285.366 | 15.117 | 0.000 | 0.18 | met | model |
+| 11 | 66.4122 | 68.0594 | 387.914 | 15.117 | 0.000 | 0.20 | met | model |
+| 12 | 90.2778 | 92.5176 | 527.312 | 15.117 | 0.000 | 0.22 | met | model |
+| 13 | 122.7197 | 125.7608 | 716.792 | 15.117 | 0.000 | 0.26 | met | model |
+| 14 | 166.8198 | 170.9539 | 974.367 | 15.117 | 0.000 | 0.30 | met | model |
+| 15 | 226.7676 | 232.3909 | 1324.484 | 15.117 | 0.000 | 0.37 | met | model |
+| 16 | 308.2580 | 315.9008 | 1800.405 | 15.116 | -0.001 | 0.45 | met | model |
 
 ## Spot check against the transistors
 
@@ -178,23 +178,23 @@ A model THD more than 3 dB from the transistors' is listed as a miss of the mode
 
 | Core | THD (dBc) | HD2 (dBc) | HD3 (dBc) | OUT swing (Vpp) | CPU time (s) | Wall time (s) | From |
 |---|---|---|---|---|---|---|---|
-| Verilog-A model of lna_core | -62.70 | -62.99 | -74.60 | 1.8013 | 22.65 | 22.66 | model |
-| extracted lna_core | -62.10 | -62.36 | -74.64 | 1.8015 | 51.45 | 51.46 | extracted transistors |
+| Verilog-A model of lna_core | -61.58 | -61.81 | -74.46 | 1.8013 | 32.23 | 32.35 | model |
+| extracted lna_core | -60.90 | -61.10 | -74.48 | 1.8015 | 72.11 | 72.16 | extracted transistors |
 
-The model's THD is 0.60 dB below that of the extracted core at this point.
+The model's THD is 0.68 dB below that of the extracted core at this point.
 
 ### ss_hot (3.0 V, 85 °C, IREF 18 uA), 15 MHz and 1.8 Vpp
 
 | Core | THD (dBc) | HD2 (dBc) | HD3 (dBc) | OUT swing (Vpp) | CPU time (s) | Wall time (s) | From |
 |---|---|---|---|---|---|---|---|
-| Verilog-A model of lna_core | -34.71 | -50.95 | -34.82 | 1.7361 | 28.00 | 28.01 | model |
-| extracted lna_core | -27.82 | -42.07 | -28.11 | 1.8366 | 72.67 | 72.70 | extracted transistors |
+| Verilog-A model of lna_core | -34.67 | -49.85 | -34.82 | 1.7340 | 38.32 | 38.40 | model |
+| extracted lna_core | -27.69 | -40.67 | -28.03 | 1.8370 | 80.88 | 80.89 | extracted transistors |
 
-The model's THD is 6.89 dB below that of the extracted core at this point.
+The model's THD is 6.98 dB below that of the extracted core at this point.
 
 ## Misses
 
-- THD at tt, 15 MHz and 1.8 Vpp is -37.98 dBc, above -40 dBc, where the specification sets no limit (model).
-- THD at ss_hot, 15 MHz and 1.8 Vpp is -34.71 dBc, above -40 dBc, where the specification sets no limit (model).
-- THD at ss_cold, 15 MHz and 1.8 Vpp is -34.65 dBc, above -40 dBc, where the specification sets no limit (model).
-- At ss_hot, 15 MHz and 1.8 Vpp the model's THD of -34.71 dBc is 6.89 dB below the extracted core's -27.82 dBc (model against extracted transistors).
+- THD at tt, 15 MHz and 1.8 Vpp is -37.86 dBc, above -40 dBc, where the specification sets no limit (model).
+- THD at ss_hot, 15 MHz and 1.8 Vpp is -34.67 dBc, above -40 dBc, where the specification sets no limit (model).
+- THD at ss_cold, 15 MHz and 1.8 Vpp is -34.56 dBc, above -40 dBc, where the specification sets no limit (model).
+- At ss_hot, 15 MHz and 1.8 Vpp the model's THD of -34.67 dBc is 6.98 dB below the extracted core's -27.69 dBc (model against extracted transistors).
