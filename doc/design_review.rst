@@ -181,3 +181,69 @@ The last two columns name the bench or test that covers each case and what its r
      - A step at INP through 10 nF into both rails, an anti-windup clamp of fixed weight, a fit from 1 kHz to 200 MHz, and distortion terms fitted on top of the model's own harmonics.
      - model bench, every corner
      - Run. The fit converges at every corner with an rms error of 0.5 to 1.5 %, and the model's HD2 and HD3 are within 0.2 dB of the core's in the bench's own open-loop run.
+   * - 28
+     - The TEST_EN edge detectors (a cap_cmim into rhigh, nodes touching only gates) swing to -3.34 and -3.46 V at ff_cold on every edge, and Mnor_pb sees 6.94 V from gate to source, against gate oxide rated for 3.3 V.
+     - blocks reliability
+     - Each detector node gets an NMOS clamp to VSS, driven from an RC-delayed copy of the opposite level, so that the edge of the wrong sense is caught while the node's own pulse keeps its length (see the design notes). A detector made of logic from a delayed copy kept every node inside the rails but broke the operating point at every corner.
+     - soa bench, every corner (own rows soa_terminal, at most 3.8 V, and soa_excursion, at most 0.5 V); fault tests/faults/unclamped_edges.patch
+     - Run with the extracted core. At most 3.75 V between two terminals and 0.46 V beyond a rail over the four corners. With the clamps left out (the planted fault) the bench reads 7.05 V at ff_cold and 5.87 to 6.47 V elsewhere. The bench also found WAKE's delay node pushed 1.97 V below VSS by a fast dip, VTC 0.49 V above the falling supply, comp's ZP 0.25 V above VDD in the overload and HOLD kicked 0.50 V below VSS by the tail, each mended and recorded in the design notes.
+   * - 29
+     - HOLD releases at 2.38 (ff_cold) to 2.73 V (ss_cold), only 0.27 V under the minimum supply, so a droop to 2.6 V at transmit with PWR_OK high switches the tail off with WAKE low and leaves OUT 37 mV off 5 us later.
+     - costs reliability
+     - The detector's mirror drives a skewed inverter and a NAND with RDY, with hysteresis and a keeper. VMID's divider is 14 MOhm a side, a time constant of 100 us or more, so that VMID does not move under INP in a droop. The datasheet requires PWR_OK low whenever VDD is below 2.7 V.
+     - startup bench, every corner (own rows hold_release, 1.8 to 2.5 V, and droop_offset at ss_hot and ss_cold)
+     - Run with the extracted core. HOLD releases at 1.88 to 2.40 V on 10 us and 1 ms ramps and is asserted again at 1.72 to 2.20 V. A droop from 3.0 to 2.7 V for 5 us with PWR_OK high leaves OUT 3.1 to 3.6 mV from VMID 5 us later. At the hot crossings the release falls to 1.52 V (doc/crossings.md).
+   * - 30
+     - With IREF open the start-up device holds the PMOS bias low and the macro draws 9.45 mA at ff_cold, 3.4 times its operating current.
+     - costs reliability
+     - An IREF detector keeps the start-up device from VBP1, holds VBP1 at VDDB and clamps the output stage's gates to the rails while IREF is missing. RDY stays low, so WAKE stays high.
+     - startup bench, every corner (own rows iref_open_current, late_iref_settle and late_iref_offset)
+     - Run with the extracted core. With IREF open the macro draws 0.24 to 0.29 of its operating current, nearly all of it the fast divider. When IREF arrives 50 us after PWR_OK every bias current settles within 0.75 us and OUT is within 3.2 mV of VMID 5 us later.
+   * - 31
+     - A two-cycle burst 30 times full scale drives INP to -1.7 and +5.1 V, the INP precharge switch drags VMID to -1.15 V, and an echo 2 us later reads -14.7 to -34.8 dB.
+     - beyond the specification
+     - An input limiter within 0.2 V of the rails at 7 mA, VMID held within 20 mV during 10x and 30x bursts, and BLANK to restore INP after a burst.
+     - not built: overload bench at 30x, blank bench, soa with the 30x burst
+     - Open. The limiter and BLANK come with the probe's modes. The soa bench runs the 10x burst, in which INP stays inside the rails.
+   * - 32
+     - A copy with Cin at 30 units in place of 37 reads 13.65 dB of gain, which fails gain_5mhz, while the charge test reads 0.39 %, inside its 5 %, because the test step enters at INN and Cin carries no change of charge.
+     - costs coverage
+     - The README and the datasheet claim for the charge test only Ctest/Cf and the loop. A gain test that drives INP from TEST_IN comes with the probe's modes.
+     - signoff sim of ac and teststep at tt on the modified copy; gain test not built
+     - Run. 13.65 dB and 0.387 % on the copy. The documents now say that the wafer test does not measure Cin.
+   * - 33
+     - The tester's sequence ran with the transducer on INP, but wafer test has only the 1 pF pad, which changes the step error, the exit offset and INP's offset at entry.
+     - costs coverage
+     - The mode bench runs the tester's sequence with INP on the pad. The echo after a test runs apart, with the transducer (testecho bench).
+     - mode bench (rows mode_step, mode_entry, mode_exit) and testecho bench (rows mode_echo, mode_headroom), every corner, 12 seeds
+     - Run with the extracted core. On the pad the step error is -0.24 to 0.31 %, the entry offset at most 4.7 mV and the exit offset at most 2.5 mV. The echo after the test reads 15.06 to 15.11 dB with at least 0.58 V of headroom.
+   * - 34
+     - The extraction had no well-to-substrate capacitance, so the input pair's wells on TAIL (4,876 um2, 818 um of perimeter) carried nothing, and 1 pF on TAIL moves THD at ss_hot from -57.9 to -55.5 dBc.
+     - costs margin (THD)
+     - The project's extraction adds each n-well's junction capacitance to VSS from its drawn area and perimeter with the kit's ddnwpsub figures, at the well's lowest operating reverse bias. Each poly resistor's body, which Magic leaves as a floating net tied to ground, now has its capacitance shared between the resistor's ends.
+     - make extract (build/extracted/wells.log and bodies.log); every bench
+     - Run. The wells add 860 fF, 420 fF of it on TAIL. Worst THD is -56.9 dBc at ss_hot, against -57.9 before. Noise did not move.
+   * - 35
+     - Merged as one device with ng fingers the core reads 3.89 nV/rtHz at ss_hot, while Magic's finger-by-finger netlist reads 3.27.
+     - costs truth of the headline figure
+     - The kit's PSP cards give a device of ng fingers the bulk, well and gate resistances of one finger, so the ng form is the pessimistic one. The sign-off keeps it, because it is the schematic's form, gives each device one mismatch draw for its whole area and simulates about five times faster. The README and the datasheet give the finger form's figure beside it.
+     - noise bench on both forms (-D form=fingers)
+     - Run. 3.89 nV/rtHz at ss_hot on the signed-off form against 3.27 on the finger form.
+   * - 36
+     - With HOLD defeated the 10 us ramp reads 359 mV of ripple, but the 1 ms ramp ran at a 250 ns step that cannot show 13 MHz, and aborted.
+     - costs coverage (ramp_ripple)
+     - Every ramp of the startup bench runs at a largest step of 20 ns, and a planted patch that never asserts HOLD keeps the case as a fault of ramp_ripple.
+     - startup bench (row ramp_ripple at 10 us and 1 ms); fault tests/faults/hold_defeated.patch
+     - Run with the extracted core. The ripple reads 0 mV at both ramps at every corner. With HOLD defeated it reads 357 mV at 10 us and 328 mV at 1 ms at tt.
+   * - 37
+     - The normal-mode feedthrough of a TEST_IN step was 19 nV at OUT, 50 times under ngspice's voltage tolerance, and three documents quoted three values.
+     - minor
+     - The teststep bench measures TEST_IN to OUT with TEST_EN low by AC analysis, in dB against the test-mode step.
+     - teststep bench, every corner (feedthrough_db)
+     - Run with the extracted core. At most -98.8 dB from 20 kHz to 15 MHz.
+   * - 38
+     - The halved-tail fault fails noise_5mhz at ss_hot (5.51 nV/rtHz), which nothing named, while case 6 said that it fails no row.
+     - minor
+     - A second fault entry names noise_5mhz, and case 6 is corrected.
+     - faults check (halved_tail_noise and halved_tail_model)
+     - Run. The faults check of the final sign-off run passes both entries, noise_5mhz and model_noise_floor. On a patched copy the noise bench read 5.51 nV/rtHz at ss_hot (signoff sim).
