@@ -6,6 +6,10 @@ source [file join $root scripts wells.tcl]
 set cases [file join $root tests cases]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
+# the geometry cases' layouts are drawn here at run time, so that no GDS is committed
+set layouts [makeDirectory wells_layouts]
+exec $python [file join $cases wells_layouts.py] $layouts
+
 proc case {name} {
     devices::read_text [file join $::cases $name]
 }
@@ -75,13 +79,13 @@ test junction-missing {a file without the well diode fails} -body {
 # geometry
 
 test geometry-merged {overlapping shapes make one well; a ring counts its inner edge} -body {
-    lsort -real -index 0 [lmap well [wells::read_wells [exec $python [file join $root layout wells.py] [file join $cases wells.gds]]] {
+    lsort -real -index 0 [lmap well [wells::read_wells [exec $python [file join $root layout wells.py] [file join $layouts wells.gds]]] {
         list [dict get $well area] [dict get $well perimeter]
     }]
 } -result {{6.0000 10.0000} {84.0000 56.0000} {150.0000 50.0000}}
 
 test geometry-no-wells {a layout without n-well fails} -body {
-    exec $python [file join $root layout wells.py] [file join $cases wells_none.gds]
+    exec $python [file join $root layout wells.py] [file join $layouts wells_none.gds]
 } -returnCodes error -match glob -result {*no NWell layer*}
 
 test read-wells-garbled {a row that is not four numbers fails} -body {
