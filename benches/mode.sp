@@ -25,7 +25,13 @@ echo opcheck vmid $&v(xdut.vmid)
 echo opcheck inp $&v(inp)
 echo opcheck out $&v(out)
 
-tran 1n 17.5u 0 2n
+* the truncation error alone sets the step until PWR_OK rises, then 2n at most
+set nostepsizelimit
+stop when time > 10u
+tran 2n 17.5u
+unset nostepsizelimit
+delete all
+resume
 let offset = v(out) - v(xdut.vmid)
 
 * step read 150 ns after the edge's midpoint

@@ -38,7 +38,13 @@ alterparam amplitude = $&source_peak
 reset
 
 * 92 periods for the servo and its slow doublet to settle, then 8 coherent periods on a 0.25 ns grid
-tran 0.25n 20u 18.4u 0.25n
+* the truncation error alone sets the step until the 8 periods read, then 0.25n at most
+set nostepsizelimit
+stop when time > 18.4u
+tran 0.25n 20u 18.4u
+unset nostepsizelimit
+delete all
+resume
 linearize v(out)
 wrdata openloop.dat v(out)
 rusage time

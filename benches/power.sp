@@ -26,7 +26,13 @@ echo opcheck vmid $&v(xdut.vmid)
 echo opcheck inp $&v(inp)
 echo opcheck out $&v(out)
 
-tran 5n 18u 0 5n
+* the truncation error alone sets the step until PWR_OK rises, then 5n at most
+set nostepsizelimit
+stop when time > 10u
+tran 5n 18u
+unset nostepsizelimit
+delete all
+resume
 let threshold = supply_level / 2
 meas tran wake_fall when v(xdut.wake)=threshold fall=1
 let window_start = wake_fall + 2u

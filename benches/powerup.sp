@@ -35,7 +35,13 @@ let source_peak = 0.9 / mag(v(out))
 alterparam amplitude = $&source_peak
 reset
 
-tran 1n 21u 0 2n
+* the truncation error alone sets the step until PWR_OK rises, then 2n at most
+set nostepsizelimit
+stop when time > 10u
+tran 2n 21u
+unset nostepsizelimit
+delete all
+resume
 meas tran out_pp pp v(out) from=19.2u to=20u
 meas tran inp_pp pp v(inp) from=19.2u to=20u
 let gain_db = 20 * log10(out_pp / inp_pp)

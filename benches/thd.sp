@@ -25,7 +25,13 @@ alterparam amplitude = $&source_peak
 reset
 
 * 4 periods to settle, then 8 coherent periods on a 0.25 ns grid
-tran 0.25n 2.4u 0.8u 0.25n
+* the truncation error alone sets the step until the 8 periods read, then 0.25n at most
+set nostepsizelimit
+stop when time > 0.8u
+tran 0.25n 2.4u 0.8u
+unset nostepsizelimit
+delete all
+resume
 linearize v(out)
 wrdata thd.dat v(out)
 rusage time

@@ -99,3 +99,13 @@ proc load_core {} {
     }
     return [devices::flatten [devices::read_subckts $texts] lna_core]
 }
+
+# one transient whose step only the truncation error limits up to time, and step after it;
+# ngspice takes its largest step again from tstep on resume, once nostepsizelimit is unset
+proc fine_after {time step stop {start 0}} {
+    set tran "tran $step $stop"
+    if {$start ne "0"} {
+        append tran " $start"
+    }
+    return [list "set nostepsizelimit" "stop when time > $time" $tran "unset nostepsizelimit" "delete all" resume]
+}

@@ -88,7 +88,7 @@ if {[catch {
     }
     lappend control "ac lin 1 5e6 5e6" "let source_peak = 0.9 / mag(v(out))" \
         "alterparam amplitude = \$&source_peak" reset [margin_saves] \
-        "tran 0.5n 2.4u 0.8u 0.5n" "meas tran out_pp pp v(out)" "echo swing \$&out_pp"
+        {*}[fine_after 0.8u 0.5n 2.4u 0.8u] "meas tran out_pp pp v(out)" "echo swing \$&out_pp"
     foreach line [margin_lets] {
         set name [lindex $line 1]
         lappend control $line "let low_$name = vecmin($name)" "echo signal $name \$&low_$name"

@@ -61,7 +61,7 @@ proc distortion {name core gain} {
         {alterparam amplitude = $&source_peak} \
         {alterparam common = $&common} \
         {alterparam common_phase = $&common_phase} \
-        reset "save v(out)" "tran 0.25n 20u 18.4u 0.25n" "linearize v(out)" "wrdata distortion.dat v(out)"]
+        reset "save v(out)" {*}[fine_after 18.4u 0.25n 20u 18.4u] "linearize v(out)" "wrdata distortion.dat v(out)"]
     set log [simulate $name [openloop "model $name" $core $control]]
     measure::opcheck $log
     set rows [table distortion.dat 2]
