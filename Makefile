@@ -108,8 +108,25 @@ characterise: netlist layout extract model
 tcltest:
 	tclsh tests/all.tcl
 
+# the configurations run side by side, the macro's on three quarters of the cores; each log is printed whole
+# once both have ended
+CORES := $(shell nproc)
+MACRO_CORES := $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
+OTHER_CORES := $(shell echo $$(( $(CORES) - $(MACRO_CORES) > 0 ? $(CORES) - $(MACRO_CORES) : 1 )))
+
 signoff: netlist layout extract model
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@pids=; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cores=$(OTHER_CORES); [ $$name = cowrie_echo ] && cores=$(MACRO_CORES); \
+		signoff run $$config -j $$cores > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+		tail -1 build/logs/$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	exit $$status
 
 test: tcltest signoff
 
