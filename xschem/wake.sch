@@ -216,20 +216,22 @@ C {sg13g2_pr/rhigh.sym} 1260 2400 0 0 {name=Rfall w=0.5e-6 l=300e-6 model=rhigh 
 C {devices/lab_pin.sym} 1260 2370 0 0 {name=l1406 lab=EF}
 C {devices/lab_pin.sym} 1260 2430 0 0 {name=l1407 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2400 0 0 {name=Mnor_pa l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 2370 0 0 {name=l1408 lab=VDD}
+C {devices/lab_pin.sym} 1700 2370 0 0 {name=l1408 lab=NORB}
 C {devices/lab_pin.sym} 1660 2400 0 0 {name=l1409 lab=WAKE}
-C {devices/lab_pin.sym} 1700 2430 0 0 {name=l1410 lab=NORA}
+C {devices/lab_pin.sym} 1700 2430 0 0 {name=l1410 lab=PRE_N}
 C {devices/lab_pin.sym} 1700 2400 0 0 {name=l1411 lab=VDD}
-T {PRE while WAKE is high or after a TEST_EN edge} 1720 2440 0 0 0.2 0.2 {}
+T {PRE while WAKE is high or after a TEST_EN edge. WAKE's
+device sits next to PRE_N, so that NORA and NORB are held
+at VDD while WAKE is high, through supply ramps and dips} 1720 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2400 0 0 {name=Mnor_pb l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 2370 0 0 {name=l1412 lab=NORA}
+C {devices/lab_pin.sym} 2120 2370 0 0 {name=l1412 lab=VDD}
 C {devices/lab_pin.sym} 2080 2400 0 0 {name=l1413 lab=ER}
-C {devices/lab_pin.sym} 2120 2430 0 0 {name=l1414 lab=NORB}
+C {devices/lab_pin.sym} 2120 2430 0 0 {name=l1414 lab=NORA}
 C {devices/lab_pin.sym} 2120 2400 0 0 {name=l1415 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=Mnor_pc l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2670 0 0 {name=l1416 lab=NORB}
+C {devices/lab_pin.sym} 20 2670 0 0 {name=l1416 lab=NORA}
 C {devices/lab_pin.sym} -20 2700 0 0 {name=l1417 lab=EF}
-C {devices/lab_pin.sym} 20 2730 0 0 {name=l1418 lab=PRE_N}
+C {devices/lab_pin.sym} 20 2730 0 0 {name=l1418 lab=NORB}
 C {devices/lab_pin.sym} 20 2700 0 0 {name=l1419 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 2700 0 0 {name=Mnor_na l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 2670 0 0 {name=l1420 lab=PRE_N}
@@ -324,3 +326,27 @@ C {devices/lab_pin.sym} 2720 50 0 0 {name=l2047 lab=VSS}
 C {devices/lab_pin.sym} 2720 20 0 0 {name=l2048 lab=VSS}
 T {holds the string at VSS
 while WAKE is low} 2740 60 0 0 0 0.2 0.2 {}
+T {stack keepers} 300 -360 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -280 0 0 {name=Mkeep_stack l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -310 0 0 {name=l3001 lab=VDD}
+C {devices/lab_pin.sym} 280 -280 0 0 {name=l3002 lab=PWR_OK}
+C {devices/lab_pin.sym} 320 -250 0 0 {name=l3003 lab=STACK}
+C {devices/lab_pin.sym} 320 -280 0 0 {name=l3004 lab=VDD}
+T {holds STACK at VDD while PWR_OK is low.
+Left floating one threshold below NAND,
+it stood above VDD in a dip. Weak, it
+only meets leakage and coupling} 340 -240 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 160 0 0 {name=Mkeep_pstack l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 130 0 0 {name=l3005 lab=PSTACK}
+C {devices/lab_pin.sym} 1080 160 0 0 {name=l3006 lab=DELAY}
+C {devices/lab_pin.sym} 1120 190 0 0 {name=l3007 lab=VSS}
+C {devices/lab_pin.sym} 1120 160 0 0 {name=l3008 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 360 0 0 {name=Mkeep_nstack l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 330 0 0 {name=l3009 lab=VDD}
+C {devices/lab_pin.sym} 1080 360 0 0 {name=l3010 lab=DELAY}
+C {devices/lab_pin.sym} 1120 390 0 0 {name=l3011 lab=NSTACK}
+C {devices/lab_pin.sym} 1120 360 0 0 {name=l3012 lab=VDD}
+T {PSTACK to VSS while DELAY is high, NSTACK to
+VDD while it is low, where Mtp3 and Mtn3 leave
+them a threshold from the rail. Small gates, so
+DELAY's fast rise kicks NSTACK little} 1140 200 0 0 0 0.2 0.2 {}
