@@ -203,14 +203,14 @@ C {devices/lab_pin.sym} 2080 1500 0 0 {name=l1065 lab=PRE_N}
 C {devices/lab_pin.sym} 2120 1530 0 0 {name=l1066 lab=VSS}
 C {devices/lab_pin.sym} 2120 1500 0 0 {name=l1067 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=Crise model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l1400 lab=TEST_EN}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l1400 lab=ENABLE_LATE}
 C {devices/lab_pin.sym} 0 2430 0 0 {name=l1401 lab=ER}
 T {0.5 pF against 0.8 MOhm, about 0.3 us} 40 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 420 2400 0 0 {name=Rrise w=0.5e-6 l=300e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 2370 0 0 {name=l1402 lab=ER}
 C {devices/lab_pin.sym} 420 2430 0 0 {name=l1403 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 840 2400 0 0 {name=Cfall model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 2370 0 0 {name=l1404 lab=TEN_B}
+C {devices/lab_pin.sym} 840 2370 0 0 {name=l1404 lab=ENABLE_LATE_B}
 C {devices/lab_pin.sym} 840 2430 0 0 {name=l1405 lab=EF}
 C {sg13g2_pr/rhigh.sym} 1260 2400 0 0 {name=Rfall w=0.5e-6 l=300e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1260 2370 0 0 {name=l1406 lab=EF}
@@ -269,8 +269,9 @@ as soon as PWR_OK or RDY falls. Only the
 release waits for Rdly} 880 640 0 0 0 0.2 0.2 {}
 T {edge clamps} 0 3000 0 0 0 0.3 0.3 {}
 T {ER and EF touch only a plate, a resistor and gates, so the edge of the
-wrong sense would push them to -VDD. Each has an NMOS clamp, held on
-from about 1 us after the previous edge until its own edge has passed} 0 3030 0 0 0 0.2 0.2 {}
+wrong sense would push them to -VDD. Mclr and Mclf hold the node whose plate
+rests at VDD, from about 1 us after an edge, so that a supply dip cannot pull
+it below VSS. The level clamps below catch the edge of the wrong sense} 0 3030 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 3150 0 0 {name=Rdel w=0.5e-6 l=1000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 3120 0 0 {name=l2013 lab=TEST_EN}
 C {devices/lab_pin.sym} 0 3180 0 0 {name=l2014 lab=DEL}
@@ -317,8 +318,8 @@ C {devices/lab_pin.sym} 2120 3370 0 0 {name=l2041 lab=EF}
 C {devices/lab_pin.sym} 2080 3400 0 0 {name=l2042 lab=CLF}
 C {devices/lab_pin.sym} 2120 3430 0 0 {name=l2043 lab=VSS}
 C {devices/lab_pin.sym} 2120 3400 0 0 {name=l2044 lab=VSS}
-T {sink the 0.36 mA of a 5 ns
-edge within 0.2 V of VSS} 1720 3450 0 0 0 0.2 0.2 {}
+T {with the level clamp, hold the node
+within 0.1 V of VSS at an edge} 1720 3450 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 20 0 0 {name=Mdivoff l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -10 0 0 {name=l2045 lab=DIVMID}
 C {devices/lab_pin.sym} 2680 20 0 0 {name=l2046 lab=WAKE_N}
@@ -350,3 +351,67 @@ T {PSTACK to VSS while DELAY is high, NSTACK to
 VDD while it is low, where Mtp3 and Mtn3 leave
 them a threshold from the rail. Small gates, so
 DELAY's fast rise kicks NSTACK little} 1140 200 0 0 0 0.2 0.2 {}
+T {late edges and level clamps} 0 3600 0 0 0 0.3 0.3 {}
+T {The plates follow TEST_EN about 15 to 35 ns late, so each node's level
+clamp is already on when the edge of the wrong sense arrives, however
+short the pulse before it} 0 3630 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3800 0 0 {name=Mbuf_p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3770 0 0 {name=l3013 lab=VDD}
+C {devices/lab_pin.sym} -20 3800 0 0 {name=l3014 lab=TEN_B}
+C {devices/lab_pin.sym} 20 3830 0 0 {name=l3015 lab=ENABLE}
+C {devices/lab_pin.sym} 20 3800 0 0 {name=l3016 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3800 0 0 {name=Mbuf_n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 3770 0 0 {name=l3017 lab=ENABLE}
+C {devices/lab_pin.sym} 400 3800 0 0 {name=l3018 lab=TEN_B}
+C {devices/lab_pin.sym} 440 3830 0 0 {name=l3019 lab=VSS}
+C {devices/lab_pin.sym} 440 3800 0 0 {name=l3020 lab=VSS}
+T {TEST_EN again, in step with TEN_B} 40 3850 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3800 0 0 {name=Mslow_p l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 3770 0 0 {name=l3021 lab=VDD}
+C {devices/lab_pin.sym} 820 3800 0 0 {name=l3022 lab=TEN_B}
+C {devices/lab_pin.sym} 860 3830 0 0 {name=l3023 lab=ENABLE_SLOW}
+C {devices/lab_pin.sym} 860 3800 0 0 {name=l3024 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3800 0 0 {name=Mslow_n l=4.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 3770 0 0 {name=l3025 lab=ENABLE_SLOW}
+C {devices/lab_pin.sym} 1240 3800 0 0 {name=l3026 lab=TEN_B}
+C {devices/lab_pin.sym} 1280 3830 0 0 {name=l3027 lab=VSS}
+C {devices/lab_pin.sym} 1280 3800 0 0 {name=l3028 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1680 3800 0 0 {name=Cslow model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 3770 0 0 {name=l3029 lab=ENABLE_SLOW}
+C {devices/lab_pin.sym} 1680 3830 0 0 {name=l3030 lab=VSS}
+T {about 15 ns at ff_cold and 35 ns at ss_hot into 0.1 pF. Small
+gates, so that TEN_B's edge kicks ENABLE_SLOW only about 25 mV} 880 3850 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4100 0 0 {name=Mlate_b_p l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 4070 0 0 {name=l3031 lab=VDD}
+C {devices/lab_pin.sym} -20 4100 0 0 {name=l3032 lab=ENABLE_SLOW}
+C {devices/lab_pin.sym} 20 4130 0 0 {name=l3033 lab=ENABLE_LATE_B}
+C {devices/lab_pin.sym} 20 4100 0 0 {name=l3034 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 4100 0 0 {name=Mlate_b_n l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 4070 0 0 {name=l3035 lab=ENABLE_LATE_B}
+C {devices/lab_pin.sym} 400 4100 0 0 {name=l3036 lab=ENABLE_SLOW}
+C {devices/lab_pin.sym} 440 4130 0 0 {name=l3037 lab=VSS}
+C {devices/lab_pin.sym} 440 4100 0 0 {name=l3038 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 4100 0 0 {name=Mlate_p l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 4070 0 0 {name=l3039 lab=VDD}
+C {devices/lab_pin.sym} 820 4100 0 0 {name=l3040 lab=ENABLE_LATE_B}
+C {devices/lab_pin.sym} 860 4130 0 0 {name=l3041 lab=ENABLE_LATE}
+C {devices/lab_pin.sym} 860 4100 0 0 {name=l3042 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4100 0 0 {name=Mlate_n l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 4070 0 0 {name=l3043 lab=ENABLE_LATE}
+C {devices/lab_pin.sym} 1240 4100 0 0 {name=l3044 lab=ENABLE_LATE_B}
+C {devices/lab_pin.sym} 1280 4130 0 0 {name=l3045 lab=VSS}
+C {devices/lab_pin.sym} 1280 4100 0 0 {name=l3046 lab=VSS}
+T {about 10 ns edges into the 0.5 pF plates, so
+that a clamp sinks only about 0.15 mA} 40 4150 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4100 0 0 {name=Mclr_level l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 4070 0 0 {name=l3047 lab=ER}
+C {devices/lab_pin.sym} 1660 4100 0 0 {name=l3048 lab=TEN_B}
+C {devices/lab_pin.sym} 1700 4130 0 0 {name=l3049 lab=VSS}
+C {devices/lab_pin.sym} 1700 4100 0 0 {name=l3050 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 4100 0 0 {name=Mclf_level l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 4070 0 0 {name=l3051 lab=EF}
+C {devices/lab_pin.sym} 2080 4100 0 0 {name=l3052 lab=ENABLE}
+C {devices/lab_pin.sym} 2120 4130 0 0 {name=l3053 lab=VSS}
+C {devices/lab_pin.sym} 2120 4100 0 0 {name=l3054 lab=VSS}
+T {ER held while TEST_EN is low, EF while it is
+high, within 0.1 V of VSS at ff_cold} 1720 4150 0 0 0 0.2 0.2 {}
