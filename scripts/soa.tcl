@@ -361,6 +361,22 @@ proc soa::analysis_seconds {log} {
 
 # sequences
 
+# TEST_EN as PWL points: low from 0, toggling at each time with a 5 ns edge
+proc soa::enable_pulses {vdd times} {
+    set points {0 0}
+    set level 0
+    foreach time $times {
+        set at [seconds $time]
+        if {$at <= [lindex $points end-1]} {
+            error "TEST_EN edge at $time is not after the one before it"
+        }
+        set next [expr {$level == 0 ? $vdd : 0}]
+        lappend points $time $level [format %.6g [expr {$at + 5e-9}]] $next
+        set level $next
+    }
+    return [join $points]
+}
+
 proc soa::sequence {name vdd} {
     global bench_parts
     set low 1.0
@@ -390,7 +406,8 @@ proc soa::sequence {name vdd} {
             set tran "tran 5n [format %.3g [expr {$ok + 5e-6}]] 0 5n"
         }
         mode {
-            # the tester's sequence with INP on the wafer pad
+            # the tester's sequence with INP on the wafer pad, then glitches on TEST_EN: low for 0.1 and
+            # 0.5 us in test mode, and high for 0.1 and 0.5 us after the exit
             set sources [list \
                 "xsupply vdd 0 supply ramped=1 tramp=10u" \
                 "xiref iref 0 iref_source ramped=1 tramp=10u" \
@@ -398,13 +415,14 @@ proc soa::sequence {name vdd} {
                 "rpwrok pwrok_source pwr_ok 1k"]
             set parts [join [list \
                 "cpad inp 0 1p" \
-                "vtesten testen_source 0 dc 0 pwl(0 0 12u 0 12.005u $vdd 15u $vdd 15.005u 0)" \
+                "vtesten testen_source 0 dc 0 pwl([enable_pulses $vdd {12u 13.5u 13.6u 14u 14.5u 15u 16.5u 16.6u 17.5u 18u}])" \
                 "rtesten testen_source test_en 1k" \
                 "vtestin testin_source 0 dc 0 pwl(0 0 13u 0 13.005u 0.1)" \
                 "rtestin testin_source test_in 50" \
                 "cload out 0 5p"] \n]
             set before {}
-            set tran "tran 1n 20u 0 2n"
+            # the power-up sequence's largest step; with 2 ns every measure at ff_cold agreed within 2.1 mV
+            set tran "tran 1n 20u 0 5n"
         }
         overload {
             # 12 cycles at 10 times full scale from 100 ns, a full-scale echo from 5.5 us

@@ -131,6 +131,24 @@ test waveforms-not-saved {a terminal node that was not saved fails} -body {
     soa::check_saved $log {a b vdd}
 } -returnCodes error -result {1 terminal nodes not saved: b}
 
+# TEST_EN sequence
+
+test enable-pulses {each time toggles TEST_EN with a 5 ns edge, starting low} -body {
+    soa::enable_pulses 3.3 {1u 2u 2.1u}
+} -result {0 0 1u 0 1.005e-06 3.3 2u 3.3 2.005e-06 0 2.1u 0 2.105e-06 3.3}
+
+test enable-pulses-order {an edge before the one it follows fails} -body {
+    soa::enable_pulses 3.3 {2u 1u}
+} -returnCodes error -result {TEST_EN edge at 1u is not after the one before it}
+
+test enable-pulses-overlap {an edge inside the one before it fails} -body {
+    soa::enable_pulses 3.3 {1u 1.003u}
+} -returnCodes error -result {TEST_EN edge at 1.003u is not after the one before it}
+
+test enable-pulses-garbled {a time that is not a number fails} -body {
+    soa::enable_pulses 3.3 {1u 2x}
+} -returnCodes error -result {not a time: 2x}
+
 # garbled or missing results
 
 test results-garbled {a measure that is not a number fails} -body {
