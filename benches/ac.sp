@@ -10,11 +10,11 @@ xdut inp out test_in test_en iref pwr_ok vdd 0 cowrie_echo
 cload out 0 5p
 
 .control
+shell tclsh $ROOT/scripts/opstart.tcl run.sp
+source run.start.sp
 save v(inp) v(out) v(xdut.vmid)
 op
-echo opcheck vmid $&v(xdut.vmid)
-echo opcheck inp $&v(inp)
-echo opcheck out $&v(out)
+source run.check.sp
 let out_offset_mv = (v(out) - v(xdut.vmid)) * 1e3
 echo out_offset_mv = $&out_offset_mv
 

@@ -17,11 +17,11 @@ xmid vdd 0 vmid vmid
 xwake vdd 0 rdy pwr_ok inp inn out vmid wake test_en wake
 
 .control
+shell tclsh $ROOT/scripts/opstart.tcl run.sp
+source run.start.sp
 save v(inp) v(out) v(core_out) v(vmid) i(vinj)
 op
-echo opcheck vmid $&v(vmid)
-echo opcheck inp $&v(inp)
-echo opcheck out $&v(out)
+source run.check.sp
 
 ac dec 40 1e5 2e9
 let va_re = real(v(core_out))

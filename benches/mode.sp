@@ -19,11 +19,11 @@ xdut inp out test_in test_en iref pwr_ok vdd 0 cowrie_echo
 cload out 0 5p
 
 .control
+shell tclsh $ROOT/scripts/opstart.tcl run.sp
+source run.start.sp
 save v(inp) v(out) v(xdut.vmid) v(test_in) v(test_en)
 op
-echo opcheck vmid $&v(xdut.vmid)
-echo opcheck inp $&v(inp)
-echo opcheck out $&v(out)
+source run.check.sp
 
 tran 1n 17.5u 0 2n
 let offset = v(out) - v(xdut.vmid)

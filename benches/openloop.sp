@@ -24,11 +24,11 @@ rzero inn servo 1.6k
 cservo servo 0 1n
 
 .control
+shell tclsh $ROOT/scripts/opstart.tcl run.sp
+source run.start.sp
 save v(inp) v(out) v(vmid) v(inn)
 op
-echo opcheck vmid $&v(vmid)
-echo opcheck inp $&v(inp)
-echo opcheck out $&v(out)
+source run.check.sp
 
 * drive for 0.9 V peak at OUT
 ac lin 1 5e6 5e6

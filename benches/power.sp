@@ -20,11 +20,11 @@ cload out 0 5p
 .csparam reference_current={iref}
 
 .control
+shell tclsh $ROOT/scripts/opstart.tcl run.sp
+source run.start.sp
 save v(inp) v(out) v(xdut.vmid) v(xdut.wake) i(vprobe) v(vdd)
 op
-echo opcheck vmid $&v(xdut.vmid)
-echo opcheck inp $&v(inp)
-echo opcheck out $&v(out)
+source run.check.sp
 
 tran 5n 18u 0 5n
 let threshold = supply_level / 2

@@ -18,11 +18,11 @@ xdut inp out test_in test_en iref pwr_ok vdd 0 cowrie_echo
 cload out 0 5p
 
 .control
+shell tclsh $ROOT/scripts/opstart.tcl run.sp
+source run.start.sp
 save v(inp) v(out) v(xdut.vmid) v(vdd)
 op
-echo opcheck vmid $&v(xdut.vmid)
-echo opcheck inp $&v(inp)
-echo opcheck out $&v(out)
+source run.check.sp
 
 ac dec 20 100 100meg
 let supply_db = vdb(out) - vdb(vdd)

@@ -19,11 +19,11 @@ cload out 0 5p
 .csparam ramp_time={tramp}
 
 .control
+shell tclsh $ROOT/scripts/opstart.tcl run.sp
+source run.start.sp
 save v(inp) v(out) v(xdut.vmid)
 op
-echo opcheck vmid $&v(xdut.vmid)
-echo opcheck inp $&v(inp)
-echo opcheck out $&v(out)
+source run.check.sp
 
 * read 5 us after PWR_OK, once WAKE has fallen; the step stays under 100 ns, because the
 * extracted core does not converge through HOLD's release edge of about 0.4 us at 250 ns

@@ -17,21 +17,19 @@ xdut inp out test_in test_en iref pwr_ok vdd 0 cowrie_echo
 cload out 0 5p
 
 .control
+shell tclsh $ROOT/scripts/opstart.tcl run.sp
+source run.start.sp
 save v(inp) v(out) v(test_in) v(xdut.vmid)
 set wr_singlescale
 op
-echo opcheck vmid $&v(xdut.vmid)
-echo opcheck inp $&v(inp)
-echo opcheck out $&v(out)
+source run.check.sp
 tran 0.5n 300n 0 0.5n
 wrdata step_test.dat v(test_in) v(out)
 
 * TEST_IN to OUT with TEST_EN low, over the band
 alter vtesten dc=0
 op
-echo opcheck vmid $&v(xdut.vmid)
-echo opcheck inp $&v(inp)
-echo opcheck out $&v(out)
+source run.check.sp
 ac dec 20 10k 20meg
 let feedthrough = db(v(out) / v(test_in))
 meas ac feedthrough_peak max feedthrough from=20k to=15meg

@@ -23,11 +23,11 @@ xdut inp out test_in test_en iref pwr_ok vdd 0 cowrie_echo
 cload out 0 5p
 
 .control
+shell tclsh $ROOT/scripts/opstart.tcl run.sp
+source run.start.sp
 save v(inp) v(out) v(xdut.vmid) v(test_in) v(test_en) v(vdd)
 op
-echo opcheck vmid $&v(xdut.vmid)
-echo opcheck inp $&v(inp)
-echo opcheck out $&v(out)
+source run.check.sp
 
 * source amplitude for 1.8 Vpp at OUT
 ac lin 1 5e6 5e6

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] devices.tcl]
+source [file join [file dirname [info script]] opstart.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 

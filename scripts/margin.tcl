@@ -80,8 +80,7 @@ if {[catch {
         "vdrive drive 0 dc 0 ac 1 sin(0 {amplitude} 5e6 0)"]
 
     # at rest, then under 1.8 Vpp at 5 MHz from the fifth period on
-    set control [list [margin_saves] op]
-    lappend control "echo opcheck vmid \$&v(vmid)" "echo opcheck inp \$&v(inp)" "echo opcheck out \$&v(out)"
+    set control [list {*}[opstart::control margin.sp] [margin_saves] op [opstart::check margin.sp]]
     lappend control [output_current] "echo quiescent \$&iq"
     foreach line [margin_lets] {
         lappend control $line "echo rest [lindex $line 1] \$&[lindex $line 1]"

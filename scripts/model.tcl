@@ -19,7 +19,7 @@ proc analysis_seconds {log} {
 # the core alone with its real load, driven from mid-supply through 50 Ohm; a lag-lead servo
 # from OUT to INN holds the DC point with a gain of 0.001 above 100 kHz, and its source
 # drives INN for the second admittance run
-proc openloop {title core control} {
+proc openloop {name title core control} {
     global root netlist_files fit_file
     set lines [list $title ".include $::env(SIGNOFF_HEADER)"]
     foreach file $netlist_files {
@@ -43,8 +43,8 @@ rservo out inn_pin 1.6meg noisy=0
 rzero inn_pin servo 1.6k noisy=0
 cservo servo servo_drive 1n
 vservo servo_drive 0 dc 0 ac 0 sin(0 {common} 5e6 0 0 {common_phase})} $core
-    lappend lines .control "save v(inp) v(inn) v(out) v(vmid) i(vprobe_inp) i(vprobe_inn)" op \
-        {echo opcheck vmid $&v(vmid)} {echo opcheck inp $&v(inp)} {echo opcheck out $&v(out)}
+    lappend lines .control {*}[opstart::control $name.sp] \
+        "save v(inp) v(inn) v(out) v(vmid) i(vprobe_inp) i(vprobe_inn)" op [opstart::check $name.sp]
     lappend lines {*}$control "rusage time" .endc .end
     return [join $lines \n]
 }
@@ -62,8 +62,8 @@ proc distortion {name core gain} {
         {alterparam common = $&common} \
         {alterparam common_phase = $&common_phase} \
         reset "save v(out)" "tran 0.25n 20u 18.4u 0.25n" "linearize v(out)" "wrdata distortion.dat v(out)"]
-    set log [simulate $name [openloop "model $name" $core $control]]
-    measure::opcheck $log
+    set log [simulate $name [openloop $name "model $name" $core $control]]
+    measure::opcheck $log [op_skip $core 0]
     set rows [table distortion.dat 2]
     set times [measure::column $rows 0]
     set values [measure::column $rows 1]
@@ -77,11 +77,19 @@ set settled {
     "vpwrok pwrok_source 0 dc {vdd}"
     "rpwrok pwrok_source pwr_ok 1k"
 }
-set operating_point {
-    op
-    {echo opcheck vmid $&v(vmid)}
-    {echo opcheck inp $&v(inp)}
-    {echo opcheck out $&v(out)}
+# the seeded start, the control's first line (its saves), then the operating point and its check
+proc with_operating_point {name control} {
+    return [list {*}[opstart::control $name.sp] [lindex $control 0] op [opstart::check $name.sp] {*}[lrange $control 1 end]]
+}
+
+# what a deck's check cannot print: the Verilog-A core has no bias nets or branches, and the
+# open-loop rig has no wake cell
+proc op_skip {core macro} {
+    set skip [expr {$macro ? {} : {wake}}]
+    if {[string match *lna_ota_fit* $core]} {
+        lappend skip hold rdy refok iref tail output
+    }
+    return $skip
 }
 
 # closed loop in the macro: steps of +0.5 V and then -1 V at INP, which ask OUT for more than either
@@ -92,16 +100,18 @@ set step_sources [concat $settled {
     "rstep step_source step_couple 50"
     "cstep step_couple inp 10n"
 }]
-set step_control [concat {"save v(inp) v(out) v(vmid) v(vdd)"} $operating_point {
+set step_control {
+    "save v(inp) v(out) v(vmid) v(vdd)"
     "tran 0.1n 1.2u 0 0.1n"
     "linearize v(out) v(vdd)"
     "wrdata step.dat v(out) v(vdd)"
-}]
+}
 
 proc step {name core} {
     global step_sources step_control
-    set log [simulate $name [deck "model $name" [concat $step_sources [fit_include]] $step_control [core_line $core]]]
-    measure::opcheck $log
+    set control [with_operating_point $name $step_control]
+    set log [simulate $name [deck "model $name" [concat $step_sources [fit_include]] $control [core_line $core]]]
+    measure::opcheck $log [op_skip $core 1]
     file rename -force [file join $::env(SIGNOFF_DIR) step.dat] [file join $::env(SIGNOFF_DIR) $name.dat]
     set rows [table $name.dat 4]
     set times [measure::column $rows 0]
@@ -119,7 +129,8 @@ set closed_sources [concat $settled {
     "vburst drive burst_end dc 0 ac 1 sin(0 {amplitude} 5e6 100n)"
     "vburst_end burst_end 0 dc 0 sin(0 {-amplitude} 5e6 2.5u)"
 }]
-set closed_control [concat {"save v(inp) v(out) v(vmid) v(iref) i(vprobe_amp) i(vprobe_bias)"} $operating_point {
+set closed_control {
+    "save v(inp) v(out) v(vmid) v(iref) i(vprobe_amp) i(vprobe_bias)"
     {echo supply amplifier $&i(vprobe_amp)}
     {echo supply bias $&i(vprobe_bias)}
     {echo supply iref $&v(iref)}
@@ -137,12 +148,13 @@ set closed_control [concat {"save v(inp) v(out) v(vmid) v(iref) i(vprobe_amp) i(
     "meas tran inp_pp pp v(inp) from=1.3u to=2.1u"
     "let echo_gain = 20 * log10(out_pp / inp_pp)"
     {echo closed echo $&echo_gain}
-}]
+}
 
 proc closed {name core} {
     global closed_sources closed_control
-    set log [simulate $name [deck "model $name" [concat $closed_sources [fit_include]] $closed_control [core_line $core]]]
-    measure::opcheck $log
+    set control [with_operating_point $name $closed_control]
+    set log [simulate $name [deck "model $name" [concat $closed_sources [fit_include]] $control [core_line $core]]]
+    measure::opcheck $log [op_skip $core 1]
     set result [dict create seconds [analysis_seconds $log]]
     foreach {- group name value} [regexp -all -line -inline {^\s*(supply|closed)\s+(\S+)\s+(\S+)\s*$} $log] {
         dict set result $name [measure::number $value "$group $name"]
@@ -192,8 +204,8 @@ proc complex_row {row count} {
 
 proc small_signal {} {
     global transistors small_control
-    set log [simulate small [openloop "model small signal" $transistors $small_control]]
-    measure::opcheck $log
+    set log [simulate small [openloop small "model small signal" $transistors $small_control]]
+    measure::opcheck $log [op_skip $transistors 0]
     set rows_a [table drive_inp.dat 15]
     set rows_b [table drive_inn.dat 15]
     if {[llength $rows_a] != [llength $rows_b]} {

@@ -418,7 +418,7 @@ proc soa::sequence {name vdd} {
                 "vburst_end burst_end echo dc 0 sin(0 {-10*amplitude} 5e6 2.5u)" \
                 "vecho echo echo_end dc 0 sin(0 {amplitude} 5e6 5.5u)" \
                 "vecho_end echo_end 0 dc 0 sin(0 {-amplitude} 5e6 7.9u)"]
-            set before [list op {echo opcheck vmid $&v(vmid)} {echo opcheck inp $&v(inp)} {echo opcheck out $&v(out)} \
+            set before [list op [opstart::check soa_overload.sp] \
                 "ac lin 1 5e6 5e6" "let source_peak = 0.9 / mag(v(out))" {alterparam amplitude = $&source_peak} reset]
             set tran "tran 0.5n 9u 0 0.5n"
         }
@@ -437,7 +437,7 @@ proc soa::run {name vdd subckts} {
     set pairs [net_pairs $devices]
     set control [list "set num_threads=1"]
     if {[llength $before]} {
-        lappend control [saves {vmid inp out} vdd] {*}$before
+        lappend control {*}[opstart::control soa_$name.sp] [saves {vmid inp out} vdd] {*}$before
     }
     lappend control [saves $nodes vdd] $tran {*}[measures $pairs $nodes vdd]
     set log [simulate soa_$name [deck "soa $name: terminal voltages and node excursions" $sources $control $core $parts]]

@@ -78,8 +78,7 @@ proc printed {log name count} {
 proc settle {name sources tran_line start read_at stop} {
     global devices
     lassign [branch_lets] lets names
-    set control [list [saves] op]
-    lappend control "echo opcheck vmid \$&v(vmid)" "echo opcheck inp \$&v(inp)" "echo opcheck out \$&v(out)"
+    set control [list {*}[opstart::control $name.sp] [saves] op [opstart::check $name.sp]]
     lappend control {*}$lets
     lappend control "echo final amplifier \$&i(vprobe_amp)" "echo final bias \$&i(vprobe_bias)"
     foreach branch $names {
