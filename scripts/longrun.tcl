@@ -461,7 +461,8 @@ proc longrun::finish {job} {
     if {$failure ne ""} {
         error "ngspice: $failure"
     }
-    measure::opcheck $log
+    # these decks print VMID, INP and OUT only
+    measure::opcheck $log {vdd wake hold rdy refok iref tail output}
     set times [lindex [split [string trim [measure::read_file [file join $folder time.txt]]] \n] end]
     if {![regexp {^([0-9.]+) ([0-9.]+) ([0-9.]+)$} $times -> user system wall]} {
         error "no CPU time in [file join $folder time.txt]"

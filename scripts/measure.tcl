@@ -121,8 +121,37 @@ proc measure::converged {log} {
     }
 }
 
-proc measure::opcheck {log {window 0.02}} {
+# branch currents per IREF at a live operating point. The tail mirrors 25 times the bias diode,
+# which carries twice IREF, so 50. The output NMOS is seven times a replica fed 5 IREF, so 35 at
+# equal drain voltages; OUT sits at half the supply while the replica's drain does not, and the
+# corners and crossings read 33.5 at 3.0 V to 38.3 at 3.6 V, so the check centres on 36.
+namespace eval measure {
+    variable op_names {vmid inp out vdd wake hold rdy refok iref tail output}
+    variable op_ratios {tail 50.0 output 36.0}
+}
+
+# skip names the quantities that a deck's circuit does not have (the model in place of the core)
+proc measure::opcheck {log {skip {}} {window 0.02}} {
+    variable op_names
+    variable op_ratios
     converged $log
+
+    foreach name $skip {
+        if {$name ni $op_names || $name in {vmid inp out}} {
+            error "opcheck cannot skip '$name'"
+        }
+    }
+    foreach level {wake hold rdy refok} {
+        if {"vdd" in $skip && $level ni $skip} {
+            error "opcheck needs the supply to judge the levels it does not skip"
+        }
+    }
+    set wanted {}
+    foreach name $op_names {
+        if {$name ni $skip} {
+            lappend wanted $name
+        }
+    }
 
     set points {}
     set point {}
@@ -145,7 +174,7 @@ proc measure::opcheck {log {window 0.02}} {
     }
 
     foreach point $points {
-        foreach name {vmid inp out} {
+        foreach name $wanted {
             if {![dict exists $point $name]} {
                 error "operating point lacks $name"
             }
@@ -155,6 +184,33 @@ proc measure::opcheck {log {window 0.02}} {
             set offset [expr {[dict get $point $name] - $vmid}]
             if {abs($offset) > $window} {
                 error [format "%s is %.1f mV from VMID" [string toupper $name] [expr {$offset * 1e3}]]
+            }
+        }
+
+        # logic levels within a tenth of the supply of their rail
+        foreach {name level} {wake low hold low rdy high refok high} {
+            if {$name ni $wanted} {
+                continue
+            }
+            set supply [dict get $point vdd]
+            set share [expr {[dict get $point $name] / $supply}]
+            if {($level eq "low" && $share > 0.1) || ($level eq "high" && $share < 0.9)} {
+                error [format "%s is %.3f V, not %s (supply %.3f V)" [string toupper $name] \
+                    [dict get $point $name] $level $supply]
+            }
+        }
+
+        foreach {name ratio} $op_ratios {
+            if {$name ni $wanted} {
+                continue
+            }
+            set iref [dict get $point iref]
+            if {$iref <= 0.0} {
+                error "IREF is not positive"
+            }
+            set share [expr {[dict get $point $name] / $iref}]
+            if {abs($share / $ratio - 1.0) > 0.1} {
+                error [format "%s current is %.1f IREF, not within 10 %% of %.0f" $name $share $ratio]
             }
         }
     }

@@ -36,7 +36,8 @@ proc teststep_figures {} {
 set bench [lindex $argv 0]
 if {[catch {
     set log [measure::read_file [data run.log]]
-    measure::opcheck $log
+    # the open-loop bench has no wake cell
+    measure::opcheck $log [expr {$bench eq "openloop" ? {wake} : {}}]
     switch -- $bench {
         ac - noise - power - echo - powerup - ramp - mode - testecho - toggle - psrr - overload {}
         loop { loop_figures }

@@ -53,16 +53,34 @@ test opcheck-offset {OUT 25 mV from VMID fails} -body {
     measure::opcheck [measure::read_file [file join $cases op_offset.log]]
 } -returnCodes error -result {OUT is 25.0 mV from VMID}
 
+# one printed operating point, a live one at tt unless changed
+proc op_point {args} {
+    set point [dict create vmid 1.65 inp 1.65 out 1.65 wake 1e-9 vdd 3.3 rdy 3.3 hold 1e-9 \
+        refok 3.3 iref 2e-5 tail 9.6e-4 output 7.2e-4]
+    foreach {name value} $args {
+        if {$value eq "-"} {
+            dict unset point $name
+        } else {
+            dict set point $name $value
+        }
+    }
+    set text "No. of Data Rows : 1\n"
+    dict for {name value} $point {
+        append text "opcheck $name $value\n"
+    }
+    return $text
+}
+
 test opcheck-offset-negative {INP 21 mV below VMID fails} -body {
-    measure::opcheck "opcheck vmid 1.65\nopcheck inp 1.629\nopcheck out 1.65\n"
+    measure::opcheck [op_point inp 1.629]
 } -returnCodes error -result {INP is -21.0 mV from VMID}
 
 test opcheck-second-point-bad {a bad second point fails after a good first} -body {
-    measure::opcheck "opcheck vmid 1.65\nopcheck inp 1.65\nopcheck out 1.65\nopcheck vmid 1.65\nopcheck inp 1.65\nopcheck out 1.70\n"
+    measure::opcheck "[op_point][op_point out 1.70]"
 } -returnCodes error -result {OUT is 50.0 mV from VMID}
 
 test opcheck-first-point-bad {a bad first point fails before a good second} -body {
-    measure::opcheck "opcheck vmid 1.65\nopcheck inp 1.65\nopcheck out 1.70\nopcheck vmid 1.65\nopcheck inp 1.65\nopcheck out 1.65\n"
+    measure::opcheck "[op_point out 1.70][op_point]"
 } -returnCodes error -result {OUT is 50.0 mV from VMID}
 
 test opcheck-garbled {a value that ngspice failed to print fails} -body {
@@ -70,8 +88,84 @@ test opcheck-garbled {a value that ngspice failed to print fails} -body {
 } -returnCodes error -match glob -result {opcheck out is not a number*}
 
 test opcheck-missing {a point without OUT fails} -body {
-    measure::opcheck "opcheck vmid 1.65\nopcheck inp 1.65\n"
+    measure::opcheck [op_point out -]
 } -returnCodes error -result {operating point lacks out}
+
+# the grown check: levels and branch ratios
+
+test opcheck-dead {a dead amplifier with WAKE high passes the offsets and still fails} -body {
+    measure::opcheck [measure::read_file [file join $cases op_dead.log]]
+} -returnCodes error -result {WAKE is 3.599 V, not low (supply 3.599 V)}
+
+test opcheck-hold-high {HOLD high with all else live fails} -body {
+    measure::opcheck [op_point hold 3.2]
+} -returnCodes error -result {HOLD is 3.200 V, not low (supply 3.300 V)}
+
+test opcheck-rdy-low {RDY low fails} -body {
+    measure::opcheck [op_point rdy 0.01]
+} -returnCodes error -result {RDY is 0.010 V, not high (supply 3.300 V)}
+
+test opcheck-refok-low {REFOK at mid-supply fails} -body {
+    measure::opcheck [op_point refok 1.65]
+} -returnCodes error -result {REFOK is 1.650 V, not high (supply 3.300 V)}
+
+test opcheck-level-share {a level is judged against the printed supply, not a fixed voltage} -body {
+    list [measure::opcheck [op_point wake 0.30]] \
+        [catch {measure::opcheck [op_point wake 0.30 vdd 2.7 rdy 2.7 refok 2.7]} message] $message
+} -result {1 1 {WAKE is 0.300 V, not low (supply 2.700 V)}}
+
+test opcheck-tail-half {a tail at half its ratio fails} -body {
+    measure::opcheck [op_point tail 4.8e-4]
+} -returnCodes error -result {tail current is 24.0 IREF, not within 10 % of 50}
+
+test opcheck-tail-double {a tail at twice its ratio fails} -body {
+    measure::opcheck [op_point tail 1.92e-3]
+} -returnCodes error -result {tail current is 96.0 IREF, not within 10 % of 50}
+
+test opcheck-tail-edges {9 % low passes, 11 % high fails} -body {
+    list [measure::opcheck [op_point tail 9.1e-4]] \
+        [catch {measure::opcheck [op_point tail 1.11e-3]} message] $message
+} -result {1 1 {tail current is 55.5 IREF, not within 10 % of 50}}
+
+test opcheck-output-double {an output stage at twice its ratio fails} -body {
+    measure::opcheck [op_point output 1.44e-3]
+} -returnCodes error -result {output current is 72.0 IREF, not within 10 % of 36}
+
+test opcheck-swapped {the tail's and the output stage's currents swapped fail} -body {
+    measure::opcheck [op_point tail 7.2e-4 output 9.6e-4]
+} -returnCodes error -result {tail current is 36.0 IREF, not within 10 % of 50}
+
+test opcheck-iref-zero {IREF at zero fails} -body {
+    measure::opcheck [op_point iref 0]
+} -returnCodes error -result {IREF is not positive}
+
+test opcheck-iref-garbled {a garbled IREF fails} -body {
+    measure::opcheck [op_point iref 2e-5e]
+} -returnCodes error -match glob -result {opcheck iref is not a number*}
+
+test opcheck-lacks-tail {a transistor deck that does not print the tail fails} -body {
+    measure::opcheck [op_point tail -]
+} -returnCodes error -result {operating point lacks tail}
+
+test opcheck-skip-model {a model deck passes without the core's nets and branches} -body {
+    measure::opcheck [op_point hold - rdy - refok - iref - tail - output -] {hold rdy refok iref tail output}
+} -result 1
+
+test opcheck-skip-still-checks {a skipped branch leaves WAKE judged} -body {
+    measure::opcheck [op_point wake 3.3] {iref tail output}
+} -returnCodes error -result {WAKE is 3.300 V, not low (supply 3.300 V)}
+
+test opcheck-skip-offsets {VMID, INP and OUT cannot be skipped} -body {
+    measure::opcheck [op_point] {out}
+} -returnCodes error -result {opcheck cannot skip 'out'}
+
+test opcheck-skip-supply {the supply cannot be skipped while a level is judged} -body {
+    measure::opcheck [op_point vdd -] {vdd hold rdy refok}
+} -returnCodes error -result {opcheck needs the supply to judge the levels it does not skip}
+
+test opcheck-skip-unknown {an unknown name to skip fails} -body {
+    measure::opcheck [op_point] {bias}
+} -returnCodes error -result {opcheck cannot skip 'bias'}
 
 test opcheck-empty {a log with no operating point fails} -body {
     measure::opcheck "ngspice done\n"
