@@ -90,6 +90,10 @@ proc settle {name sources tran_line start read_at stop} {
     lappend control "echo offsets \$&inp_offset \$&out_offset"
     lappend control "meas tran supply_current avg i(vsource) from=[expr {$stop - 1e-6}] to=$stop"
     lappend control "echo supply \$&supply_current"
+    foreach net {vmid inp out} {
+        lappend control "meas tran end_$net find v($net) at=$stop"
+    }
+    lappend control "echo ends \$&end_vmid \$&end_inp \$&end_out"
     lappend control "wrdata $name.dat i(vprobe_amp) i(vprobe_bias) [join $names] v(out) v(vdd) v(xcore.hold)"
     set log [simulate $name [deck "startup $name" $sources $control]]
     measure::opcheck $log
@@ -116,6 +120,18 @@ proc settle {name sources tran_line start read_at stop} {
     set offset [expr {1e3 * max($inp_offset, $out_offset)}]
     lassign [measure::worst_settle $waveforms 0.01 $start] slowest time
 
+    # the seeded operating point against the end of the run
+    set match_v 0.0
+    foreach net {vmid inp out} value [printed $log ends 3] {
+        regexp -line "^\\s*opcheck $net\\s+(\\S+)" $log -> seeded
+        set match_v [expr {max($match_v, abs($value - [measure::number $seeded "opcheck $net"]))}]
+    }
+    set match_i 0.0
+    dict for {branch waveform} $waveforms {
+        lassign $waveform - values final
+        set match_i [expr {max($match_i, abs([lindex $values end] / $final - 1.0))}]
+    }
+
     # ringing of OUT while the precharge holds it, up to 1 us past start
     set out_times {}
     set out_values {}
@@ -128,7 +144,7 @@ proc settle {name sources tran_line start read_at stop} {
     return [dict create slowest $slowest settle $time inp_offset [expr {1e3 * $inp_offset}] \
         out_offset [expr {1e3 * $out_offset}] offset $offset \
         ripple [measure::ripple $out_times $out_values 0.5e-6] times $times supply $supply hold $hold \
-        current [expr {-[printed $log supply 1]}]]
+        current [expr {-[printed $log supply 1]}] match_v $match_v match_i $match_i]
 }
 
 # a transient from zero that is read only for the macro's supply current over its last microsecond
@@ -160,6 +176,15 @@ if {[catch {
     puts [format "settle_us = %.3f" [expr {[dict get $ramp settle] * 1e6}]]
     puts [format "ramp_offset_mv = %.2f" [dict get $ramp offset]]
     puts [format "ripple_mv = %.1f" [expr {[dict get $ramp ripple] * 1e3}]]
+
+    # the seeded operating point must be where the ramp ends
+    set match_mv [expr {[dict get $ramp match_v] * 1e3}]
+    set match_pct [expr {[dict get $ramp match_i] * 1e2}]
+    puts [format "seed_match_mv = %.2f" $match_mv]
+    puts [format "seed_match_pct = %.3f" $match_pct]
+    if {$match_mv > 5.0 || $match_pct > 1.0} {
+        error "the seeded operating point is not where the ramp ends"
+    }
 
     # a HOLD that never releases, or never holds, leaves release_v unprinted, so its row fails
     if {[catch {measure::release_level {*}[hold_waveforms $ramp]} release]} {
