@@ -121,13 +121,13 @@ proc measure::converged {log} {
     }
 }
 
-# branch currents per IREF at a live operating point. The tail mirrors 25 times the bias diode,
-# which carries twice IREF, so 50. The output NMOS is seven times a replica fed 5 IREF, so 35 at
-# equal drain voltages; OUT sits at half the supply while the replica's drain does not, and the
-# corners and crossings read 33.5 at 3.0 V to 38.3 at 3.6 V, so the check centres on 36.
+# The check prints each branch's design ratio to IREF from the core's sizes (50 for the tail,
+# 35 for the output stage). The output stage's replica has its drain a threshold above VSS while
+# OUT sits at half the supply, so the output stage reads 33.5 IREF at 3.0 V to 38.3 IREF at 3.6 V
+# over the corners and crossings, and its expected ratio is taken 3 % above the design's.
 namespace eval measure {
-    variable op_names {vmid inp out vdd wake hold rdy refok iref tail output}
-    variable op_ratios {tail 50.0 output 36.0}
+    variable op_names {vmid inp out vdd wake hold rdy refok iref tail tail_design output output_design}
+    variable op_ratios {tail 1.0 output 1.03}
 }
 
 # skip names the quantities that a deck's circuit does not have (the model in place of the core)
@@ -136,6 +136,11 @@ proc measure::opcheck {log {skip {}} {window 0.02}} {
     variable op_ratios
     converged $log
 
+    foreach name {tail output} {
+        if {$name in $skip} {
+            lappend skip ${name}_design
+        }
+    }
     foreach name $skip {
         if {$name ni $op_names || $name in {vmid inp out}} {
             error "opcheck cannot skip '$name'"
@@ -200,17 +205,19 @@ proc measure::opcheck {log {skip {}} {window 0.02}} {
             }
         }
 
-        foreach {name ratio} $op_ratios {
+        foreach {name factor} $op_ratios {
             if {$name ni $wanted} {
                 continue
             }
             set iref [dict get $point iref]
-            if {$iref <= 0.0} {
-                error "IREF is not positive"
+            set design [dict get $point ${name}_design]
+            if {$iref <= 0.0 || $design <= 0.0} {
+                error "IREF or the $name's design ratio is not positive"
             }
+            set ratio [expr {$factor * $design}]
             set share [expr {[dict get $point $name] / $iref}]
             if {abs($share / $ratio - 1.0) > 0.1} {
-                error [format "%s current is %.1f IREF, not within 10 %% of %.0f" $name $share $ratio]
+                error [format "%s current is %.1f IREF, not within 10 %% of %.2f" $name $share $ratio]
             }
         }
     }

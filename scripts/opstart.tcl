@@ -167,6 +167,7 @@ proc opstart::check_lines {texts circuit} {
 
     # the tail and the output stage's NMOS, each the sum of its fingers
     set devices [devices::flatten $subckts lna_core]
+    lappend lines {*}[design_lines $devices]
     foreach {name model drain gate source} {
         tail   sg13_hv_pmos xfc_taild vbp1 vdd
         output sg13_hv_nmos out       gn   vss
@@ -178,6 +179,32 @@ proc opstart::check_lines {texts circuit} {
         lappend lines "let opcheck_$name = [join $terms { + }]" "echo opcheck $name \$&opcheck_$name"
     }
     return [list $saves $lines]
+}
+
+# W/L of a device, its fingers summed
+proc opstart::strength {devices model drain gate source} {
+    set total 0.0
+    foreach device [devices::find $devices $model $drain $gate $source] {
+        set params [dict get $device params]
+        foreach key {w l} {
+            if {![dict exists $params $key]} {
+                error "[dict get $device path] has no $key"
+            }
+        }
+        set total [expr {$total + [devices::value [dict get $params w]] / [devices::value [dict get $params l]]}]
+    }
+    return $total
+}
+
+# the branch ratios that the core's sizes set: the bias diode carries IREF times Mloop over Mref,
+# the tail mirrors the diode, and the output NMOS mirrors a replica that Mrepn_src feeds from it
+proc opstart::design_lines {devices} {
+    set diode [expr {[strength $devices sg13_hv_nmos xbias_na iref xbias_sna] / [strength $devices sg13_hv_nmos iref iref xbias_sref]}]
+    set mirror [strength $devices sg13_hv_pmos xbias_pa vbp1 vddb]
+    set tail [expr {$diode * [strength $devices sg13_hv_pmos xfc_taild vbp1 vdd] / $mirror}]
+    set replica [expr {$diode * [strength $devices sg13_hv_pmos xab_vbnf vbp1 vdd] / $mirror}]
+    set output [expr {$replica * [strength $devices sg13_hv_nmos out gn vss] / [strength $devices sg13_hv_nmos xab_rn xab_rn vss]}]
+    return [list [format "echo opcheck tail_design %.4g" $tail] [format "echo opcheck output_design %.4g" $output]]
 }
 
 proc opstart::write {path lines} {

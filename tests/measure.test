@@ -56,7 +56,7 @@ test opcheck-offset {OUT 25 mV from VMID fails} -body {
 # one printed operating point, a live one at tt unless changed
 proc op_point {args} {
     set point [dict create vmid 1.65 inp 1.65 out 1.65 wake 1e-9 vdd 3.3 rdy 3.3 hold 1e-9 \
-        refok 3.3 iref 2e-5 tail 9.6e-4 output 7.2e-4]
+        refok 3.3 iref 2e-5 tail 9.6e-4 tail_design 50 output 7.2e-4 output_design 35]
     foreach {name value} $args {
         if {$value eq "-"} {
             dict unset point $name
@@ -116,28 +116,42 @@ test opcheck-level-share {a level is judged against the printed supply, not a fi
 
 test opcheck-tail-half {a tail at half its ratio fails} -body {
     measure::opcheck [op_point tail 4.8e-4]
-} -returnCodes error -result {tail current is 24.0 IREF, not within 10 % of 50}
+} -returnCodes error -result {tail current is 24.0 IREF, not within 10 % of 50.00}
 
 test opcheck-tail-double {a tail at twice its ratio fails} -body {
     measure::opcheck [op_point tail 1.92e-3]
-} -returnCodes error -result {tail current is 96.0 IREF, not within 10 % of 50}
+} -returnCodes error -result {tail current is 96.0 IREF, not within 10 % of 50.00}
 
 test opcheck-tail-edges {9 % low passes, 11 % high fails} -body {
     list [measure::opcheck [op_point tail 9.1e-4]] \
         [catch {measure::opcheck [op_point tail 1.11e-3]} message] $message
-} -result {1 1 {tail current is 55.5 IREF, not within 10 % of 50}}
+} -result {1 1 {tail current is 55.5 IREF, not within 10 % of 50.00}}
 
 test opcheck-output-double {an output stage at twice its ratio fails} -body {
     measure::opcheck [op_point output 1.44e-3]
-} -returnCodes error -result {output current is 72.0 IREF, not within 10 % of 36}
+} -returnCodes error -result {output current is 72.0 IREF, not within 10 % of 36.05}
 
 test opcheck-swapped {the tail's and the output stage's currents swapped fail} -body {
     measure::opcheck [op_point tail 7.2e-4 output 9.6e-4]
-} -returnCodes error -result {tail current is 36.0 IREF, not within 10 % of 50}
+} -returnCodes error -result {tail current is 36.0 IREF, not within 10 % of 50.00}
 
 test opcheck-iref-zero {IREF at zero fails} -body {
     measure::opcheck [op_point iref 0]
-} -returnCodes error -result {IREF is not positive}
+} -returnCodes error -result {IREF or the tail's design ratio is not positive}
+
+test opcheck-design-follows {a tail drawn with half its fingers is judged against its own design ratio} -body {
+    list [measure::opcheck [op_point tail 4.8e-4 tail_design 25]] \
+        [catch {measure::opcheck [op_point tail 9.6e-4 tail_design 25]} message] $message
+} -result {1 1 {tail current is 48.0 IREF, not within 10 % of 25.00}}
+
+test opcheck-design-missing {a point without the output stage's design ratio fails} -body {
+    measure::opcheck [op_point output_design -]
+} -returnCodes error -result {operating point lacks output_design}
+
+test opcheck-output-edges {the output stage passes at 38.3 IREF, the most that the corners read, and fails at 40} -body {
+    list [measure::opcheck [op_point output 7.66e-4]] \
+        [catch {measure::opcheck [op_point output 8.0e-4]} message] $message
+} -result {1 1 {output current is 40.0 IREF, not within 10 % of 36.05}}
 
 test opcheck-iref-garbled {a garbled IREF fails} -body {
     measure::opcheck [op_point iref 2e-5e]
@@ -148,7 +162,7 @@ test opcheck-lacks-tail {a transistor deck that does not print the tail fails} -
 } -returnCodes error -result {operating point lacks tail}
 
 test opcheck-skip-model {a model deck passes without the core's nets and branches} -body {
-    measure::opcheck [op_point hold - rdy - refok - iref - tail - output -] {hold rdy refok iref tail output}
+    measure::opcheck [op_point hold - rdy - refok - iref - tail - tail_design - output - output_design -] {hold rdy refok iref tail output}
 } -result 1
 
 test opcheck-skip-still-checks {a skipped branch leaves WAKE judged} -body {

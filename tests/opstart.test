@@ -59,6 +59,19 @@ test check-schematic {the schematic core's devices go by their instance paths} -
     lsearch -all -inline [lindex [opstart::check_lines $texts $circuit] 1] {let *}
 } -result {{let opcheck_tail = abs(@n.xdut.xcore.xfc.xmtail.nsg13_hv_pmos[ids])} {let opcheck_output = abs(@n.xdut.xcore.xab.xmout_n.nsg13_hv_nmos[ids])}}
 
+test check-design {the design ratios come from the sizes, a tail in two devices summed} -body {
+    lassign [deck_texts] texts circuit
+    lsearch -all -inline [lindex [opstart::check_lines $texts $circuit] 1] {*_design*}
+} -result {{echo opcheck tail_design 50} {echo opcheck output_design 35}}
+
+test check-design-schematic {the schematic core gives the same ratios, and a halved tail halves its ratio} -body {
+    lassign [deck_texts opstart_hier.spice] texts circuit
+    set texts [linsert [lrange $texts 0 end-1] 1 [lindex $texts end]]
+    set full [lsearch -all -inline [lindex [opstart::check_lines $texts $circuit] 1] {*_design*}]
+    set texts [lmap text $texts {string map {"w=500u l=1u ng=50" "w=250u l=1u ng=25"} $text}]
+    list $full [lsearch -inline [lindex [opstart::check_lines $texts $circuit] 1] {*tail_design*}]
+} -result {{{echo opcheck tail_design 50} {echo opcheck output_design 35}} {echo opcheck tail_design 25}}
+
 test check-no-vmid {a deck without the vmid cell fails} -body {
     opstart::check_lines [list "t\nxdut inp out iref vdd 0 macro"] {t {xdut inp out iref vdd 0 macro}}
 } -returnCodes error -result {the deck has no instance of vmid}
