@@ -91,7 +91,7 @@ proc settle {name sources tran_line start read_at stop} {
     lappend control "meas tran supply_current avg i(vsource) from=[expr {$stop - 1e-6}] to=$stop"
     lappend control "echo supply \$&supply_current"
     foreach net {vmid inp out} {
-        lappend control "meas tran end_$net find v($net) at=$stop"
+        lappend control "meas tran end_$net find v($net) at=[expr {$stop - 1e-9}]"
     }
     lappend control "echo ends \$&end_vmid \$&end_inp \$&end_out"
     lappend control "wrdata $name.dat i(vprobe_amp) i(vprobe_bias) [join $names] v(out) v(vdd) v(xcore.hold)"
