@@ -259,6 +259,8 @@ proc opstart::control {name} {
     return [list "shell tclsh [file join $here opstart.tcl] $name" "source [file rootname $name].start.sp"]
 }
 
+# ngspice leaves device vectors (@dev[...]) that were saved before a sourced script frozen in
+# later analyses, so a deck saves them again after this line
 proc opstart::check {name} {
     return "source [file rootname $name].check.sp"
 }

@@ -78,7 +78,8 @@ proc printed {log name count} {
 proc settle {name sources tran_line start read_at stop} {
     global devices
     lassign [branch_lets] lets names
-    set control [list {*}[opstart::control $name.sp] [saves] op [opstart::check $name.sp]]
+    # device vectors saved before the check's script would stay frozen in the transient
+    set control [list {*}[opstart::control $name.sp] [saves] op [opstart::check $name.sp] [saves]]
     lappend control {*}$lets
     lappend control "echo final amplifier \$&i(vprobe_amp)" "echo final bias \$&i(vprobe_bias)"
     foreach branch $names {
