@@ -178,14 +178,9 @@ if {[catch {
     puts [format "ramp_offset_mv = %.2f" [dict get $ramp offset]]
     puts [format "ripple_mv = %.1f" [expr {[dict get $ramp ripple] * 1e3}]]
 
-    # the seeded operating point must be where the ramp ends
-    set match_mv [expr {[dict get $ramp match_v] * 1e3}]
-    set match_pct [expr {[dict get $ramp match_i] * 1e2}]
-    puts [format "seed_match_mv = %.2f" $match_mv]
-    puts [format "seed_match_pct = %.3f" $match_pct]
-    if {$match_mv > 5.0 || $match_pct > 1.0} {
-        error "the seeded operating point is not where the ramp ends"
-    }
+    # the seeded operating point against the end of the ramp; own rows hold them to 5 mV and 1 %
+    puts [format "seed_match_mv = %.2f" [expr {[dict get $ramp match_v] * 1e3}]]
+    puts [format "seed_match_pct = %.3f" [expr {[dict get $ramp match_i] * 1e2}]]
 
     # a HOLD that never releases, or never holds, leaves release_v unprinted, so its row fails
     if {[catch {measure::release_level {*}[hold_waveforms $ramp]} release]} {
