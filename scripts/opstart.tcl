@@ -161,7 +161,7 @@ proc opstart::check_lines {texts circuit} {
         }
     }
     if {$core eq ""} {
-        return [list $saves $lines]
+        return [list $saves $lines 0]
     }
     lappend lines "echo opcheck iref [parameter $texts iref]"
 
@@ -178,7 +178,7 @@ proc opstart::check_lines {texts circuit} {
         }
         lappend lines "let opcheck_$name = [join $terms { + }]" "echo opcheck $name \$&opcheck_$name"
     }
-    return [list $saves $lines]
+    return [list $saves $lines 1]
 }
 
 # W/L of a device, its fingers summed
@@ -213,7 +213,8 @@ proc opstart::write {path lines} {
     close $channel
 }
 
-# solves the deck's circuit with INP held at VDD/2, then writes DECK.start.sp and DECK.check.sp
+# solves the deck's circuit with INP held at VDD/2, then writes DECK.start.sp and DECK.check.sp;
+# returns the number of nodes seeded
 proc opstart::seed {deck} {
     set folder [file dirname $deck]
     set stem [file rootname $deck]
@@ -222,7 +223,21 @@ proc opstart::seed {deck} {
     }
     set circuit [circuit [devices::read_text $deck]]
     set texts [list [join $circuit \n] {*}[included $circuit $folder]]
+    lassign [check_lines $texts $circuit] saves lines transistors
 
+    # the Verilog-A core meets no fold, and with its internal nodes left out of a seed its op
+    # stalled, so a deck without the transistor core loads its circuit unseeded
+    set nodesets {}
+    if {$transistors} {
+        set nodesets [held $circuit $folder $stem]
+    }
+    write $stem.start.sp [list {*}$circuit {*}$nodesets .control "save $saves" .endc .end]
+    write $stem.check.sp [list *ng_script .control {*}$lines .endc]
+    return [llength $nodesets]
+}
+
+# nodesets of every node from the op with INP held at VDD/2
+proc opstart::held {circuit folder stem} {
     write $stem.force.sp [list {*}$circuit "vopstart_force inp 0 dc {vdd/2}" .control \
         op "wrnodev [file tail $stem].force.ic" "rusage time" .endc .end]
     set here [pwd]
@@ -247,10 +262,7 @@ proc opstart::seed {deck} {
     if {[llength $nodesets] < 10} {
         error "held operating point gave [llength $nodesets] nodes"
     }
-    lassign [check_lines $texts $circuit] saves lines
-    write $stem.start.sp [list {*}$circuit {*}$nodesets .control "save $saves" .endc .end]
-    write $stem.check.sp [list *ng_script .control {*}$lines .endc]
-    return [llength $nodesets]
+    return $nodesets
 }
 
 # the control lines that load the seeded copy of a deck named name (in the run's folder)
@@ -275,5 +287,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "Error: opstart: $count"
         exit 1
     }
-    puts "opstart: $count nodes seeded from the operating point with INP held at VDD/2"
+    if {$count} {
+        puts "opstart: $count nodes seeded from the operating point with INP held at VDD/2"
+    } else {
+        puts "opstart: no transistor core, so no seed"
+    }
 }
