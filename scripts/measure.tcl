@@ -121,8 +121,42 @@ proc measure::converged {log} {
     }
 }
 
-proc measure::opcheck {log {window 0.02}} {
+# The check prints each branch's design ratio to IREF from the core's sizes (50 for the tail,
+# 35 for the output stage). The output stage's replica has its drain a threshold above VSS while
+# OUT sits at half the supply, so the output stage reads 33.5 IREF at 3.0 V to 38.3 IREF at 3.6 V
+# over the corners and crossings, and its expected ratio is taken 3 % above the design's.
+namespace eval measure {
+    variable op_names {vmid inp out vdd wake hold rdy refok iref tail tail_design output output_design}
+    variable op_ratios {tail 1.0 output 1.03}
+}
+
+# skip names the quantities that a deck's circuit does not have (the model in place of the core)
+proc measure::opcheck {log {skip {}} {window 0.02}} {
+    variable op_names
+    variable op_ratios
     converged $log
+
+    foreach name {tail output} {
+        if {$name in $skip} {
+            lappend skip ${name}_design
+        }
+    }
+    foreach name $skip {
+        if {$name ni $op_names || $name in {vmid inp out}} {
+            error "opcheck cannot skip '$name'"
+        }
+    }
+    foreach level {wake hold rdy refok} {
+        if {"vdd" in $skip && $level ni $skip} {
+            error "opcheck needs the supply to judge the levels it does not skip"
+        }
+    }
+    set wanted {}
+    foreach name $op_names {
+        if {$name ni $skip} {
+            lappend wanted $name
+        }
+    }
 
     set points {}
     set point {}
@@ -145,7 +179,7 @@ proc measure::opcheck {log {window 0.02}} {
     }
 
     foreach point $points {
-        foreach name {vmid inp out} {
+        foreach name $wanted {
             if {![dict exists $point $name]} {
                 error "operating point lacks $name"
             }
@@ -155,6 +189,35 @@ proc measure::opcheck {log {window 0.02}} {
             set offset [expr {[dict get $point $name] - $vmid}]
             if {abs($offset) > $window} {
                 error [format "%s is %.1f mV from VMID" [string toupper $name] [expr {$offset * 1e3}]]
+            }
+        }
+
+        # logic levels within a tenth of the supply of their rail
+        foreach {name level} {wake low hold low rdy high refok high} {
+            if {$name ni $wanted} {
+                continue
+            }
+            set supply [dict get $point vdd]
+            set share [expr {[dict get $point $name] / $supply}]
+            if {($level eq "low" && $share > 0.1) || ($level eq "high" && $share < 0.9)} {
+                error [format "%s is %.3f V, not %s (supply %.3f V)" [string toupper $name] \
+                    [dict get $point $name] $level $supply]
+            }
+        }
+
+        foreach {name factor} $op_ratios {
+            if {$name ni $wanted} {
+                continue
+            }
+            set iref [dict get $point iref]
+            set design [dict get $point ${name}_design]
+            if {$iref <= 0.0 || $design <= 0.0} {
+                error "IREF or the $name's design ratio is not positive"
+            }
+            set ratio [expr {$factor * $design}]
+            set share [expr {[dict get $point $name] / $iref}]
+            if {abs($share / $ratio - 1.0) > 0.1} {
+                error [format "%s current is %.1f IREF, not within 10 %% of %.2f" $name $share $ratio]
             }
         }
     }
