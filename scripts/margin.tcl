@@ -93,7 +93,9 @@ if {[catch {
         lappend control $line "let low_$name = vecmin($name)" "echo signal $name \$&low_$name"
     }
     set log [simulate margin [deck "margin: saturation margins at rest and under signal" $sources $control]]
-    measure::opcheck $log
+
+    # the output stage's current is this bench's own figure (output_iq), judged by its row
+    measure::opcheck $log output
 
     if {![regexp -line {^\s*swing\s+(\S+)} $log -> swing] || abs([measure::number $swing swing] - 1.8) > 0.05} {
         error "output swing is not 1.8 Vpp"
