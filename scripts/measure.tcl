@@ -53,6 +53,65 @@ proc measure::read_table {path columns} {
     return $rows
 }
 
+# node voltages at the last point of an ASCII rawfile, as a dict of node names
+proc measure::raw_voltages {path} {
+    set lines [split [read_file $path] \n]
+    set count 0
+    set variables {}
+    set values {}
+    set state header
+    foreach line $lines {
+        switch $state {
+            header {
+                if {[regexp {^No\. Variables:\s*(\d+)} $line -> count]} {
+                    continue
+                }
+                if {[string match "Variables:*" $line]} {
+                    set state variables
+                }
+            }
+            variables {
+                if {[string match "Values:*" $line]} {
+                    set state values
+                    continue
+                }
+                set words [regexp -all -inline {\S+} $line]
+                if {[llength $words] != 3} {
+                    error "$path: garbled variable: $line"
+                }
+                lappend variables [lrange $words 1 2]
+            }
+            values {
+                set words [regexp -all -inline {\S+} $line]
+                if {[llength $words] == 2} {
+                    set values [list [lindex $words 1]]
+                } elseif {[llength $words] == 1} {
+                    lappend values [lindex $words 0]
+                } elseif {[llength $words]} {
+                    error "$path: garbled value: $line"
+                }
+            }
+        }
+    }
+    if {$state ne "values" || !$count || [llength $variables] != $count} {
+        error "$path: not an ASCII rawfile of $count variables"
+    }
+    if {[llength $values] != $count} {
+        error "$path: the last point has [llength $values] of $count values"
+    }
+    set voltages {}
+    foreach variable $variables value $values {
+        lassign $variable name kind
+        if {$kind eq "voltage" && [regexp {^v\((.+)\)$} $name -> node]} {
+            dict set voltages $node [number $value "$path: $name"]
+        }
+    }
+    if {![dict size $voltages]} {
+        error "$path: no node voltages"
+    }
+    return $voltages
+}
+
 proc measure::column {rows index} {
     set values {}
     foreach row $rows {

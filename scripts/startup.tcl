@@ -37,6 +37,9 @@ proc saves {} {
     return "save v(vdd) v(xcore.hold) v(inp) v(out) v(vmid) i(vsource) i(vprobe_amp) i(vprobe_bias) [join $vectors]"
 }
 
+# the bench's nodes that a source sets
+set held_nodes {source pwrok_source drive testin_source testen_source vdd_amp vdd_bias}
+
 # the supply as a source with its 0.2 Ohm, so that i(vsource) is the whole macro's current
 proc supply {waveform} {
     global vdd
@@ -72,37 +75,142 @@ proc printed {log name count} {
     return $numbers
 }
 
+# a source line with its PWL restarted at offset; a value between two points is interpolated,
+# as an expression where either is a parameter in braces
+proc shift_source {line offset} {
+    if {![regexp {^(.*pwl\()([^)]*)(\).*)$} $line -> head text tail]} {
+        return $line
+    }
+    set points {}
+    foreach {time value} [regexp -all -inline {\S+} $text] {
+        lappend points [seconds $time] $value
+    }
+    if {![llength $points] || [llength $points] % 2} {
+        error "unpaired PWL: $line"
+    }
+    set start [lindex $points 1]
+    set shifted {}
+    set previous {}
+    foreach {time value} $points {
+        if {$time <= $offset} {
+            set start $value
+        } else {
+            if {![llength $shifted] && [llength $previous]} {
+                lassign $previous t0 v0
+                set share [expr {($offset - $t0) / ($time - $t0)}]
+                if {[string is double -strict $v0] && [string is double -strict $value]} {
+                    set start [format %.9g [expr {$v0 + ($value - $v0) * $share}]]
+                } elseif {$share != 0.0} {
+                    set a [string trim $v0 "{}"]
+                    set b [string trim $value "{}"]
+                    set start [format "{(%s) + ((%s) - (%s)) * %.9g}" $a $b $a $share]
+                }
+            }
+            lappend shifted [format %.12g [expr {$time - $offset}]] $value
+        }
+        set previous [list $time $value]
+    }
+    return "$head[join [concat 0 [list $start] $shifted]]$tail"
+}
+
 # currents at full supply, then a transient; returns the settling of the slowest branch after start,
 # the offsets at read_at, OUT's ringing up to 1 us past start, the waveforms of the supply and HOLD,
-# and the macro's supply current over the last microsecond
-proc settle {name sources tran_line start read_at stop} {
+# and the macro's supply current over the last microsecond.
+# With join {time step} the transient runs to time at the coarser step, and a second deck takes every
+# node's voltage there as its initial condition and runs on from it with tran_line, whose times count from join.
+proc settle {name sources tran_line start read_at stop {join {}}} {
     global devices
     lassign [branch_lets] lets names
+    set join_time 0.0
+    if {[llength $join]} {
+        lassign $join join_time coarse_step
+    }
+    set columns "i(vprobe_amp) i(vprobe_bias) [join $names] v(out) v(vdd) v(xcore.hold)"
+
     set control [list [saves] op]
+    if {$join_time > 0.0} {
+        set control [list "[saves] all" op]
+    }
     lappend control "echo opcheck vmid \$&v(vmid)" "echo opcheck inp \$&v(inp)" "echo opcheck out \$&v(out)"
     lappend control {*}$lets
     lappend control "echo final amplifier \$&i(vprobe_amp)" "echo final bias \$&i(vprobe_bias)"
     foreach branch $names {
         lappend control "echo final $branch \$&$branch"
     }
+
+    # the coarse piece, up to the join, and every node's voltage there
+    if {$join_time > 0.0} {
+        lappend control "tran $join_time $join_time 0 $coarse_step" {*}$lets
+        lappend control "wrdata ${name}_coarse.dat $columns"
+        lappend control "set filetype=ascii" linearize "write ${name}_join.raw"
+        set log [simulate ${name}_coarse [deck "startup $name, to the join" $sources $control]]
+        measure::opcheck $log
+        set head_log $log
+        set state [measure::raw_voltages [file join $::env(SIGNOFF_DIR) ${name}_join.raw]]
+        # nodes held by a source or an inductor are left to the operating point, since an initial
+        # condition on both ends of a short drives amperes through it; so are devices' inner nodes
+        set initial {}
+        dict for {node value} $state {
+            if {![string match *#* $node] && $node ni $::held_nodes && ![string match xtransducer.* $node]} {
+                lappend initial "v($node)=$value"
+            }
+        }
+        set shifted {}
+        foreach line $sources {
+            lappend shifted [shift_source $line $join_time]
+        }
+        for {set i 0} {$i < [llength $initial]} {incr i 8} {
+            lappend shifted ".ic [join [lrange $initial $i [expr {$i + 7}]]]"
+        }
+        set sources $shifted
+        set control [list [saves]]
+    }
+
     lappend control $tran_line {*}$lets
+    if {$join_time > 0.0} {
+        lappend control "let out_start = v(out)\[0\]" "let vdd_start = v(vdd)\[0\]" "let hold_start = v(xcore.hold)\[0\]"
+        lappend control "echo joined \$&out_start \$&vdd_start \$&hold_start"
+    }
+    set read_at [expr {$read_at - $join_time}]
+    set stop [expr {$stop - $join_time}]
     lappend control "let inp_error = abs(v(inp) - v(vmid))" "let out_error = abs(v(out) - v(vmid))"
     lappend control "meas tran inp_offset find inp_error at=$read_at" "meas tran out_offset find out_error at=$read_at"
     lappend control "echo offsets \$&inp_offset \$&out_offset"
     lappend control "meas tran supply_current avg i(vsource) from=[expr {$stop - 1e-6}] to=$stop"
     lappend control "echo supply \$&supply_current"
-    lappend control "wrdata $name.dat i(vprobe_amp) i(vprobe_bias) [join $names] v(out) v(vdd) v(xcore.hold)"
+    lappend control "wrdata $name.dat $columns"
     set log [simulate $name [deck "startup $name" $sources $control]]
-    measure::opcheck $log
+    if {$join_time > 0.0} {
+        measure::converged $log
+    } else {
+        measure::opcheck $log
+        set head_log $log
+    }
 
     set finals {}
-    foreach {- branch value} [regexp -all -line -inline {^\s*final\s+(\S+)\s+(\S+)} $log] {
+    foreach {- branch value} [regexp -all -line -inline {^\s*final\s+(\S+)\s+(\S+)} $head_log] {
         dict set finals $branch [measure::number $value "final $branch"]
     }
     if {[dict size $finals] != [llength $names] + 2} {
         error "$name: [dict size $finals] final currents printed"
     }
-    set rows [measure::read_table [file join $::env(SIGNOFF_DIR) $name.dat] [expr {2 * [dict size $finals] + 6}]]
+    set width [expr {2 * [dict size $finals] + 6}]
+    set rows [measure::read_table [file join $::env(SIGNOFF_DIR) $name.dat] $width]
+    if {$join_time > 0.0} {
+        # the fine piece must start where the coarse one ended
+        set coarse [measure::read_table [file join $::env(SIGNOFF_DIR) ${name}_coarse.dat] $width]
+        set last [lindex $coarse end]
+        foreach value [printed $log joined 3] index {17 19 21} {
+            if {abs($value - [lindex $last $index]) > 1e-3} {
+                error "$name: the fine piece starts at $value V, the coarse one ended at [lindex $last $index] V"
+            }
+        }
+        set joined [lrange $coarse 0 end-1]
+        foreach row $rows {
+            lappend joined [lreplace $row 0 0 [expr {[lindex $row 0] + $join_time}]]
+        }
+        set rows $joined
+    }
     set times [measure::column $rows 0]
     set waveforms {}
     set index 1
@@ -156,7 +264,15 @@ if {[catch {
     set stop [expr {$tramp + 10e-6}]
     set sources [concat [supply "0 0 $tramp $vdd"] [reference "{iref}" "0 0 $tramp {iref}"] \
         [power_ok "0 0 $tramp 0 [expr {$tramp + 5e-9}] $vdd"]]
-    set ramp [settle ramp $sources "tran $step $stop 0 $step" $tramp [expr {$tramp + 5e-6}] $stop]
+    # below 1.0 V nothing can ring yet, so a long ramp runs there at a 4000th of its length
+    set join_time [expr {$tramp * 1.0 / $vdd}]
+    set coarse_step [expr {$tramp / 4000.0}]
+    if {$coarse_step > $step} {
+        set ramp [settle ramp $sources "tran $step [expr {$stop - $join_time}] 0 $step" $tramp [expr {$tramp + 5e-6}] $stop \
+            [list $join_time $coarse_step]]
+    } else {
+        set ramp [settle ramp $sources "tran $step $stop 0 $step" $tramp [expr {$tramp + 5e-6}] $stop]
+    }
     puts "ramp $tramp_text, slowest [dict get $ramp slowest]"
     puts [format "settle_us = %.3f" [expr {[dict get $ramp settle] * 1e6}]]
     puts [format "ramp_offset_mv = %.2f" [dict get $ramp offset]]

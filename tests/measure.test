@@ -466,4 +466,24 @@ test assert-never {HOLD that never rises again fails} -body {
 } -returnCodes error -result {HOLD never rises}
 
 
+# the end state of a piece of a transient
+
+test raw-last-point {the last point's node voltages, without the currents} -body {
+    set state [measure::raw_voltages [file join $cases join_point.txt]]
+    list [dict keys $state] [near [dict get $state xcore.hold] 0.99990 1e-5] [near [dict get $state vdd] 0.99991 1e-5]
+} -result {{vdd xcore.hold n.xcore.x78.nr1#i1} 1 1}
+
+test raw-short-point {a last point cut short fails} -body {
+    measure::raw_voltages [file join $cases join_point_short.txt]
+} -returnCodes error -match glob -result {*the last point has 3 of 5 values}
+
+test raw-not-raw {a table that is no rawfile fails} -body {
+    measure::raw_voltages [file join $cases table_garbled.dat]
+} -returnCodes error -match glob -result {*not an ASCII rawfile*}
+
+test raw-missing {a missing rawfile fails} -body {
+    measure::raw_voltages [file join $cases nothing.raw]
+} -returnCodes error -match glob -result {cannot read*}
+
+
 cleanupTests
