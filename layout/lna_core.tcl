@@ -1205,12 +1205,12 @@ proc draw_bias {{changes {}}} {
         Mhold_rdy_p   {kind sg13_hv_pmos w 2   l 0.5 nf 1 d HOLD  g RDY   s VDDB b VDDB}
         Mhold_p       {kind sg13_hv_pmos w 2   l 0.5 nf 1 d HOLD  g NDET  s VDDB b VDDB}
         Mdet_inv_p    {kind sg13_hv_pmos w 0.5 l 2   nf 1 d NDET  g DET   s VDDB b VDDB}
-        Mdet_hys      {kind sg13_hv_pmos w 0.5 l 36  nf 1 d DET   g NDET  s VDDB b VDDB}
+        Mdet_hys      {kind sg13_hv_pmos w 0.5 l 60  nf 1 d DET   g NDET  s VDDB b VDDB}
         Mdet_pu       {kind sg13_hv_pmos w 0.5 l 20  nf 1 d DET   g VSS   s VDDB b VDDB}
         Mdet_p        {kind sg13_hv_pmos w 4   l 2   nf 1 d DC    g DC    s VDDB b VDDB}
         Mdet_p2       {kind sg13_hv_pmos w 4   l 2   nf 1 d DA    g DA    s DC   b DC   space 4.0}
         Mdet_n        {kind sg13_hv_nmos w 4   l 2   nf 1 d DA    g DA    s VSS  b VSS}
-        Mdet_sw       {kind sg13_hv_nmos w 7   l 2   nf 2 d DET   g DA    s VSS  b VSS}
+        Mdet_sw       {kind sg13_hv_nmos w 4.75 l 2  nf 2 d DET   g DA    s VSS  b VSS}
         Mdet_inv_n    {kind sg13_hv_nmos w 1   l 0.5 nf 1 d NDET  g DET   s VSS  b VSS}
         Mhold_n       {kind sg13_hv_nmos w 2   l 1   nf 1 d HOLD  g NDET  s HN   b VSS}
         Mhold_rdy_n   {kind sg13_hv_nmos w 2   l 1   nf 1 d HN    g RDY   s VSS  b VSS}

@@ -165,24 +165,24 @@ C {devices/lab_pin.sym} 700 1300 0 0 {name=l205 lab=DA}
 C {devices/lab_pin.sym} 740 1330 0 0 {name=l206 lab=VSS}
 C {devices/lab_pin.sym} 740 1300 0 0 {name=l207 lab=VSS}
 T {one VGS} 760 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1300 0 0 {name=Mdet_sw l=2u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1300 0 0 {name=Mdet_sw l=2u w=9.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1270 0 0 {name=l212 lab=DET}
 C {devices/lab_pin.sym} 1540 1300 0 0 {name=l213 lab=DA}
 C {devices/lab_pin.sym} 1580 1330 0 0 {name=l214 lab=VSS}
 C {devices/lab_pin.sym} 1580 1300 0 0 {name=l215 lab=VSS}
-T {3.5 times Mdet_n: release near 2.1 V at tt} 1600 1340 0 0 0.2 0.2 {}
+T {2.4 times Mdet_n: asserted above the starved loop's ring} 1600 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 1300 0 0 {name=Mdet_pu l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1270 0 0 {name=l216 lab=VDDB}
 C {devices/lab_pin.sym} 1960 1300 0 0 {name=l217 lab=VSS}
 C {devices/lab_pin.sym} 2000 1330 0 0 {name=l218 lab=DET}
 C {devices/lab_pin.sym} 2000 1300 0 0 {name=l219 lab=VDDB}
 T {weak, loses to Mdet_sw} 2020 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1600 0 0 {name=Mdet_hys l=36u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1600 0 0 {name=Mdet_hys l=60u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1570 0 0 {name=l400 lab=VDDB}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l401 lab=NDET}
 C {devices/lab_pin.sym} 320 1630 0 0 {name=l402 lab=DET}
 C {devices/lab_pin.sym} 320 1600 0 0 {name=l403 lab=VDDB}
-T {second pull-up while holding, about 0.15 V of hysteresis} 340 1640 0 0 0.2 0.2 {}
+T {second pull-up while holding; long, since the hysteresis adds to the release on a 10 us ramp} 340 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 1600 0 0 {name=Mdet_inv_p l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1570 0 0 {name=l404 lab=VDDB}
 C {devices/lab_pin.sym} 700 1600 0 0 {name=l405 lab=DET}
