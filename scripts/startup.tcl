@@ -236,7 +236,7 @@ proc settle {name sources tran_line start read_at stop {join {}}} {
     }
     return [dict create slowest $slowest settle $time inp_offset [expr {1e3 * $inp_offset}] \
         out_offset [expr {1e3 * $out_offset}] offset $offset \
-        ripple [measure::ripple $out_times $out_values 0.5e-6] times $times supply $supply hold $hold \
+        ripple [measure::ripple $out_times $out_values 0.5e-6] times $times supply $supply hold $hold out $out \
         current [expr {-[printed $log supply 1]}]]
 }
 
@@ -305,10 +305,23 @@ if {[catch {
         puts [format "droop_out_mv = %.2f" [dict get $droop out_offset]]
         puts [format "droop_inp_mv = %.2f" [dict get $droop inp_offset]]
 
-        # slow fall to 1.5 V and back for HOLD's two levels; only HOLD is read, so PWR_OK stays high
-        set sources [concat [supply "0 $vdd 60u 1.5 70u 1.5 130u $vdd"] [reference "{iref}" "0 {iref} 1 {iref}"] \
-            [power_ok "0 $vdd 1 $vdd"]]
+        # slow fall to 1.0 V and back, with PWR_OK low below 2.7 V as the supervisor drives it;
+        # OUT's ringing is read from the start of the fall to 2 us after the bottom
+        set low 1.0
+        set fall_end 60e-6
+        set warning [expr {$fall_end * ($vdd - 2.7) / ($vdd - $low)}]
+        set sources [concat [supply "0 $vdd 60u $low 70u $low 130u $vdd"] [reference "{iref}" "0 {iref} 1 {iref}"] \
+            [power_ok "0 $vdd $warning $vdd [expr {$warning + 5e-9}] 0 135u 0 135.005u $vdd"]]
         set levels [settle levels $sources "tran 20n 140u 0 20n" 130e-6 135e-6 140e-6]
+        set fall_times {}
+        set fall_out {}
+        foreach t [dict get $levels times] value [dict get $levels out] {
+            if {$t <= $fall_end + 2e-6} {
+                lappend fall_times $t
+                lappend fall_out $value
+            }
+        }
+        puts [format "fall_ripple_mv = %.1f" [expr {[measure::ripple $fall_times $fall_out 0.5e-6] * 1e3}]]
         if {[catch {
             set assert [measure::assert_level {*}[hold_waveforms $levels]]
             set slow_release [measure::release_level {*}[hold_waveforms $levels]]
