@@ -38,4 +38,6 @@ Startup bench on the extracted core with attempt 3, run final_startup:
 | assert above the ring top (V) | 0.244 | 0.043 | 0.408 | 0.294 |
 | fall_ripple (mV) | 0 | 0 | 0 | 0 |
 
+At the crossings (run final_x, 10 us ramp and slow fall) fall_ripple reads 0 everywhere but sf_hot, where HOLD is asserted at 1.614 V, under its ring top of 1.640 V, and OUT swings by 198.8 mV. The assert levels sit 0.005 V (tt_hot_bcs), 0.025 V (fs_hot) and 0.053 V (ss_hot_bcs) above their ring tops, and 0.29 to 0.41 V at the cold crossings. The release on the 10 us ramp reads 1.727 V at ff_hot_low, 1.881 V at sf_hot and 2.496 V at ss_cold_high. ff_hot_wcs found no operating point.
+
 The assert level is above the ring at every corner, but at ss_hot only by 0.043 V, short of the 0.1 V aimed at, and ss_cold's release on a 10 us ramp is 15 mV under the 2.5 V limit. Both ends are held by the same threshold stack, so a detector with a level that does not come from thresholds (a PTAT current into a resistor of several hundred kOhm, or a bandgap cell) is needed to gain margin on both. The detector draws the same current as before, and lna_core grows from 84,710 to 84,846 um2.

@@ -21,4 +21,4 @@ The loop has little or no phase margin at the supply where HOLD lets the tail on
 The dips are therefore the ring of a loop with under 30 degrees of margin, not a healthy settling, and ramp_ripple's measure (the largest swing repeated three times within 0.5 us) stays as it is. A measure that counted only longer rings would pass this one.
 
 ## Fix
-None yet. HOLD must release where the loop has its margin, about 2.0 V at ff_hot_low, which the detector of three thresholds in series cannot do without passing 2.5 V at ss_cold (hold_detector_levels.md). The miss stands at ff_hot_low.
+None yet. HOLD must release where the loop has its margin, about 2.0 V at ff_hot_low, which a detector of three thresholds in series cannot do without passing 2.5 V at ss_cold (hold_detector_levels.md). With the detector as it is now, ff_hot_low releases at 1.586 V on a 1 ms ramp and ramp_ripple reads 27.9 mV (run final_x1m), and 1.727 V and 15.2 mV on a 10 us ramp (run final_x). The miss stands at ff_hot_low.
