@@ -85,7 +85,7 @@ proc settle {name sources tran_line start read_at stop} {
     foreach branch $names {
         lappend control "echo final $branch \$&$branch"
     }
-    lappend control $tran_line {*}$lets
+    lappend control {*}$tran_line {*}$lets
     lappend control "let inp_error = abs(v(inp) - v(vmid))" "let out_error = abs(v(out) - v(vmid))"
     lappend control "meas tran inp_offset find inp_error at=$read_at" "meas tran out_offset find out_error at=$read_at"
     lappend control "echo offsets \$&inp_offset \$&out_offset"
@@ -144,7 +144,7 @@ proc settle {name sources tran_line start read_at stop} {
     }
     return [dict create slowest $slowest settle $time inp_offset [expr {1e3 * $inp_offset}] \
         out_offset [expr {1e3 * $out_offset}] offset $offset \
-        ripple [measure::ripple $out_times $out_values 0.5e-6] times $times supply $supply hold $hold \
+        ripple [measure::ripple $out_times $out_values 0.5e-6] times $times supply $supply hold $hold out $out \
         current [expr {-[printed $log supply 1]}] match_v $match_v match_i $match_i]
 }
 
@@ -172,7 +172,12 @@ if {[catch {
     set stop [expr {$tramp + 10e-6}]
     set sources [concat [supply "0 0 $tramp $vdd"] [reference "{iref}" "0 0 $tramp {iref}"] \
         [power_ok "0 0 $tramp 0 [expr {$tramp + 5e-9}] $vdd"]]
-    set ramp [settle ramp $sources "tran $step $stop 0 $step" $tramp [expr {$tramp + 5e-6}] $stop]
+    # a long ramp leaves the step to the truncation error below 1.0 V, where nothing can ring yet
+    set tran [list "tran $step $stop 0 $step"]
+    if {$tramp / 4000.0 > $step} {
+        set tran [fine_after [expr {$tramp * 1.0 / $vdd}] $step $stop]
+    }
+    set ramp [settle ramp $sources $tran $tramp [expr {$tramp + 5e-6}] $stop]
     puts "ramp $tramp_text, slowest [dict get $ramp slowest]"
     puts [format "settle_us = %.3f" [expr {[dict get $ramp settle] * 1e6}]]
     puts [format "ramp_offset_mv = %.2f" [dict get $ramp offset]]
@@ -209,10 +214,23 @@ if {[catch {
         puts [format "droop_out_mv = %.2f" [dict get $droop out_offset]]
         puts [format "droop_inp_mv = %.2f" [dict get $droop inp_offset]]
 
-        # slow fall to 1.5 V and back for HOLD's two levels; only HOLD is read, so PWR_OK stays high
-        set sources [concat [supply "0 $vdd 60u 1.5 70u 1.5 130u $vdd"] [reference "{iref}" "0 {iref} 1 {iref}"] \
-            [power_ok "0 $vdd 1 $vdd"]]
+        # slow fall to 1.0 V and back, with PWR_OK low below 2.7 V as the supervisor drives it;
+        # OUT's ringing is read from the start of the fall to 2 us after the bottom
+        set low 1.0
+        set fall_end 60e-6
+        set warning [expr {$fall_end * ($vdd - 2.7) / ($vdd - $low)}]
+        set sources [concat [supply "0 $vdd 60u $low 70u $low 130u $vdd"] [reference "{iref}" "0 {iref} 1 {iref}"] \
+            [power_ok "0 $vdd $warning $vdd [expr {$warning + 5e-9}] 0 135u 0 135.005u $vdd"]]
         set levels [settle levels $sources "tran 20n 140u 0 20n" 130e-6 135e-6 140e-6]
+        set fall_times {}
+        set fall_out {}
+        foreach t [dict get $levels times] value [dict get $levels out] {
+            if {$t <= $fall_end + 2e-6} {
+                lappend fall_times $t
+                lappend fall_out $value
+            }
+        }
+        puts [format "fall_ripple_mv = %.1f" [expr {[measure::ripple $fall_times $fall_out 0.5e-6] * 1e3}]]
         if {[catch {
             set assert [measure::assert_level {*}[hold_waveforms $levels]]
             set slow_release [measure::release_level {*}[hold_waveforms $levels]]

@@ -573,5 +573,4 @@ test assert-never {HOLD that never rises again fails} -body {
     measure::assert_level $times $supply $hold
 } -returnCodes error -result {HOLD never rises}
 
-
 cleanupTests
