@@ -13,7 +13,7 @@ The design is unchanged, and every bench starts from one shared seed (scripts/op
 
 A supply sweep was tried as the seed first and rejected. The sweep crosses HOLD's hysteresis and WAKE's Schmitt trigger, which are folds of the DC transfer curve, so where the supply passes HOLD's release ngspice's DC sweep falls back to the full homotopy. At ff_hot_wcs a 0.05 V step got across cleanly in 2.8 s, a 0.02 V step needed source stepping (13.3 s) and a 0.01 V step needed the transient fallback at 1.6 V (13.8 s), so its cost and its path depend on the step.
 
-Because a seed picks the solver's branch rather than the supply's, the operating-point check also requires WAKE and HOLD low, RDY and REFOK high, and the tail and the output stage within 10 % of their ratios to IREF, taken from the core's sizes (50 for the tail, 35 for the output stage, whose expected figure is 3 % higher), and the startup bench fails when its seeded point lies more than 5 mV or 1 % from the end of its ramp.
+Because a seed picks the solver's branch rather than the supply's, the operating-point check also requires WAKE and HOLD low, RDY and REFOK high, and the tail and the output stage within 10 % of their ratios to IREF, taken from the core's sizes (50 for the tail, 35 for the output stage, whose expected figure is 3 % higher), and two own rows of the startup bench (seed_voltage, seed_current) hold the seeded point within 5 mV and 1 % of the end of its 10 us ramp.
 
 With the seed, ac, noise, loop, margin, startup and soa converge at ff_hot_wcs and fs_hot, the ac bench at all eleven crossings, and all 12 teststep samples at sf_cold. The seeded op and the ops of the later analyses take no gmin stepping, so most benches got cheaper at tt: ac 4.3 s of analysis before, 4.0 s for the held op and 0.5 s for the rest after; noise 14.1 s against 4.1 and 0.6 s; teststep's 12 samples 181 s against 37 and 33 s.
 
