@@ -70,7 +70,7 @@ proc budgets::measure {root} {
 }
 
 proc budgets::table {budgets measured} {
-    set lines [list [format "%-44s %10s %10s" bench seconds budget]]
+    set lines [list [format "%-48s %10s %10s" bench seconds budget]]
     set total 0.0
     foreach key [lsort -unique [concat [dict keys $budgets] [dict keys $measured]]] {
         set budget [expr {[dict exists $budgets $key] ? [format %.0f [dict get $budgets $key]] : "none"}]
@@ -78,12 +78,12 @@ proc budgets::table {budgets measured} {
             set seconds [dict get $measured $key]
             set total [expr {$total + $seconds}]
             set note [expr {$budget ne "none" && $seconds > $budget ? "  over" : ""}]
-            lappend lines [format "%-44s %10.1f %10s%s" $key $seconds $budget $note]
+            lappend lines [format "%-48s %10.1f %10s%s" $key $seconds $budget $note]
         } else {
-            lappend lines [format "%-44s %10s %10s  not run" $key - $budget]
+            lappend lines [format "%-48s %10s %10s  not run" $key - $budget]
         }
     }
-    lappend lines [format "%-44s %10.1f" total $total]
+    lappend lines [format "%-48s %10.1f" total $total]
     return [join $lines \n]
 }
 

@@ -57,10 +57,10 @@ test measure-sums {every run of a bench adds up, other logs are passed over} -se
 test table-marks {over budget, not run and no budget are each marked} -body {
     budgets::table {{c a} 10 {c b} 10} {{c a} 12.0 {c d} 1.0}
 } -result [join [list \
-    [format "%-44s %10s %10s" bench seconds budget] \
-    [format "%-44s %10.1f %10s%s" {c a} 12.0 10 "  over"] \
-    [format "%-44s %10s %10s  not run" {c b} - 10] \
-    [format "%-44s %10.1f %10s%s" {c d} 1.0 none ""] \
-    [format "%-44s %10.1f" total 13.0]] \n]
+    [format "%-48s %10s %10s" bench seconds budget] \
+    [format "%-48s %10.1f %10s%s" {c a} 12.0 10 "  over"] \
+    [format "%-48s %10s %10s  not run" {c b} - 10] \
+    [format "%-48s %10.1f %10s%s" {c d} 1.0 none ""] \
+    [format "%-48s %10.1f" total 13.0]] \n]
 
 cleanupTests
