@@ -7,6 +7,7 @@ Cases 12 to 14 were raised later from the plan and the specification, without si
 Cases 15 to 24 come from reading the schematic's waveforms and operating points, with held-out benches, and from the crossings of the specification's ranges.
 Cases 25 to 27 come from the model, its fit and its long runs, and from the datasheet's overload figure.
 Cases 28 to 38 come from a third reading of the extracted core (netlists, layout, model, scripts and operating points) with held-out runs: sequences, mismatch seeds that the project had not used, extraction, loop and crossings.
+Cases 39 to 49 come from a fourth reading of the macro made safe, as landed: the new circuits in wake and bias, the soa, startup and crossing results, and a clean clone's whole CI, with held-out runs of the sequences, a 1 ms ramp at ff_hot_low and the ac bench at ff_hot_wcs.
 The last two columns name the bench or test that covers each case and what its run gave.
 
 .. list-table::
@@ -54,7 +55,7 @@ The last two columns name the bench or test that covers each case and what its r
      - blocks the fault check
      - The model bench prints its fitted white noise floor vn_fit_nv, held by an own row and a goal 10 % above its worst corner (4.17 nV/rtHz against 3.79 at ss_hot). The halved tail is a planted fault, patched in ota_fc's schematic and in the layout script.
      - model bench, every corner (own row model_noise_floor, goal); noise bench; fault tests/faults/halved_tail.patch in two entries, one for each row
-     - Run with the extracted core. The fitted floor is 2.76 to 3.79 nV/rtHz over the corners. With the halved tail patched in, the faults check reads 5.28 nV/rtHz at ss_hot and 4.23 at tt, beyond 4.17, so the fault is caught. On a patched copy the noise bench read 5.51 nV/rtHz at ss_hot (signoff sim).
+     - Run with the extracted core. The fitted floor is 2.76 to 3.79 nV/rtHz over the corners. With the halved tail patched in, the faults check read 5.28 nV/rtHz at ss_hot and 4.23 at tt, beyond 4.17, so the fault was caught. Since the operating-point check holds the output stage to its ratio to IREF (case 47), the patched copy stops the model and noise benches at their operating point (output stage at 14.9 IREF), so both entries stand in signoff/pending, and the entry halved_tail_iq catches the patch on output_iq.
    * - 7
      - A shunt that tied TC to VMID in normal mode moved VMID by 26 mV for a 100 mV TEST_IN step, and OUT by about 3 mV.
      - minor
@@ -246,4 +247,70 @@ The last two columns name the bench or test that covers each case and what its r
      - minor
      - A second fault entry names noise_5mhz, and case 6 is corrected.
      - faults check (halved_tail_noise and halved_tail_model)
-     - Run. The faults check of the final sign-off run passes both entries, noise_5mhz and model_noise_floor. On a patched copy the noise bench read 5.51 nV/rtHz at ss_hot (signoff sim).
+     - Run. The faults check passed both entries, noise_5mhz and model_noise_floor, until the operating-point check grew (case 47); both are now listed in signoff/pending, and halved_tail_iq catches the patch. On a patched copy the noise bench read 5.51 nV/rtHz at ss_hot before that (signoff sim).
+   * - 39
+     - A clean clone's .ci/run took 49 min wall and 224 CPU-min on 8 cores, five times the step before. mode and testecho took about 1,950 s of analysis each, startup 1,291 s with its 1 ms ramp at a 20 ns step, model 905 s, and the HOLD-defeated fault reran the 1 ms ramps at 174 to 224 s each.
+     - blocks the next steps
+     - One transient runs in two parts: the truncation error alone sets the step where nothing is read (before PWR_OK in mode, testecho, powerup and power, the lead-in of thd, openloop, margin and the model's distortion run, below VDD = 1.0 V on the ramps), then the fine step. The two configurations run side by side, and .ci/run prints each bench's seconds against .ci/budgets with the wall and CPU time.
+     - .ci/run on a clean clone
+     - {CI39}
+   * - 40
+     - At the crossing ff_hot_wcs no bench found its operating point, nor fs_hot's margin deck and sample 10 of teststep at sf_cold. gmin stepping folds at VMID's 7 MOhm half, and source stepping meets HOLD's hysteresis.
+     - blocks sign-off at a legal operating point
+     - Every bench starts from one shared seed (scripts/opstart.tcl): the deck's circuit is solved with INP held at half the supply, and every node of that solution becomes a nodeset of the deck, whose op then converges by Newton. A supply sweep was tried first and rejected, because its path across HOLD's and WAKE's hysteresis depends on its step.
+     - every bench; crossings run
+     - Run with the extracted core. ac, noise, loop, margin, startup and soa converge at ff_hot_wcs and fs_hot, and all 12 teststep samples at sf_cold. At tt every figure equals the unseeded run's within the last digit, and the ops of the later analyses need no gmin stepping, so noise fell from 14.1 to 4.7 s and teststep's 12 samples from 181 to 70 s at tt.
+   * - 41
+     - At the hot crossings the soa bench read 0.50 to 0.544 V beyond a rail: wake's PSTACK and STACK floated one threshold from a rail once PWR_OK fell in a dip.
+     - costs reliability at the crossings
+     - Keepers hold STACK (PMOS to VDD, gated by PWR_OK), PSTACK and NSTACK (gated by DELAY), and the NOR's WAKE device sits next to PRE_N so NORA and NORB are held while WAKE is high.
+     - soa bench, every corner and crossing
+     - Run with the extracted core. Excursion at most 0.380 V at the corners and 0.100 to 0.391 V at the crossings that converge (tail of the core at the cold ones), against 0.544 V before. Terminal at most 3.713 V.
+   * - 42
+     - A 1 ms ramp at ff_hot_low released HOLD at 1.518 V, and OUT fell to VSS and came back with dips of 56 and 12 mV, which ramp_ripple read as 57.6 mV.
+     - costs coverage
+     - Tian's loop was run first at the release supply: it has no crossover at 1.518 V, -50.9 deg at 1.6 V with OUT at VDD, 28.7 deg at 1.8 V and 51 deg only at 2.0 V (ff_hot_low); 1.7 and 28.4 deg at 1.88 and 2.0 V (ss_hot_bcs). The dips are the ring of a loop with under 30 deg, so ramp_ripple's measure stays. The detector's mirror and hysteresis device were resized.
+     - loop bench at the release supply; startup bench
+     - Run. At ff_hot_low the 1 ms ramp now releases at 1.586 V with 27.9 mV of ripple, still a miss at that crossing, listed in the crossings document.
+   * - 43
+     - The README's results table gave an old commit, and lna_core's size there was not the drawn one.
+     - minor
+     - Every figure re-run on this tree, naming its run.
+     - README read against the sign-off run
+     - {CI43}
+   * - 44
+     - TEST_EN pulses of 100 and 500 ns defeated the edge-detector clamp, whose gate switched about 1 us after the edge: ER fell to -0.94 V at ff_cold and Mnor_pb saw about 4.5 V.
+     - costs reliability
+     - Crise and Cfall are driven from late copies of TEST_EN, and two level clamps hold ER while TEST_EN is low and EF while it is high, so a pulse of any width is clamped. The soa bench's tester's sequence adds low and high glitches of 0.1 and 0.5 us.
+     - soa bench, every corner; fault unclamped_edges
+     - Run with the extracted core. ER and EF stay within 0.1 V of VSS at ff_cold; terminal at most 3.702 V at the corners. The regenerated fault, which removes all four clamps, reads 7.143 V at ff_cold.
+   * - 45
+     - Starting mode, testecho and the other sequences from the settled operating point would empty their rows, which exist for what the power-up leaves behind.
+     - blocks the budget's honesty
+     - mode, testecho, powerup, ramp, startup and soa keep their supply ramp and TEST_EN's edge 1 to 2 us after WAKE falls; only the step before PWR_OK, where nothing is read, is coarse.
+     - mode and testecho, 12 samples at four corners
+     - Run. On the mode run at tt the split gives step error 0.00696 %, entry 1.031 mV and exit 0.172 mV, equal to the 2 ns run to the fourth digit, with 13,220 iterations against 24,204.
+   * - 46
+     - Aiming the HOLD-defeated fault at the 10 us ramp alone would leave ramp_ripple at 1 ms without a fault while its step changes.
+     - costs coverage
+     - The fault stays on both ramps, and the 1 ms ramp takes its 20 ns step from VDD = 1.0 V to 10 us after the ramp in one transient. Two decks joined by their node voltages were tried first and dropped, because the fault's ringing run found no operating point at the join.
+     - fault hold_defeated at 10 us and 1 ms, every corner
+     - Run. At tt the fault reads 328.9 mV at 1 ms (ring seen from VDD = 0.9 to 1.65 V), and the working design 0 mV with release 2.091 V.
+   * - 47
+     - A seeded operating point lands on the solver's branch, and with WAKE high INP, OUT, INN and T all sit at VMID, so INP and OUT within 20 mV of VMID pass a dead amplifier.
+     - blocks truth of every figure
+     - The check also requires WAKE and HOLD low, RDY and REFOK high, and the tail and output stage within 10 % of their ratio to IREF, taken from the core's sizes. Own rows seed_voltage and seed_current hold the seeded point to the end of the 10 us ramp (5 mV, 1 %). The margin bench leaves the output stage's current to its own row output_iq.
+     - every bench's operating-point check; startup bench; tcltest dead-amplifier case
+     - Run. Seed against ramp end 1.22 to 4.73 mV and at most 0.016 % at the corners and crossings, except sf_hot at 5.30 mV (listed miss). Under the halved-tail patch the check stops the noise and model benches, so those two faults are listed in signoff/pending and the new fault halved_tail_iq catches the patch on output_iq (14.9 against 31.5 at ss_hot).
+   * - 48
+     - The recovery at ff_hot_low decays by about 4.7 a cycle, inside the supply range where the HOLD-defeated loop rings, so a measure written to pass it would pass a ring that dies in two or three cycles.
+     - costs coverage
+     - The loop's margin at the release supply was run first (case 42) and is not sound, so the ripple measure was not changed and no turn-point case was added.
+     - loop bench at the release supply
+     - Run. See case 42.
+   * - 49
+     - HOLD asserted at 1.72 V at ss_hot on a falling supply, at the top of the HOLD-defeated ring, and the release spread over 0.9 V across the ranges, while no row read ripple on a falling supply.
+     - costs reliability
+     - A slow fall to 1.0 V with PWR_OK low below 2.7 V is held by the own row fall_ripple (20 mV), and the startup bench prints the assert level. The ring tops were measured once with the fault's patch. Three detector attempts are recorded (two diodes in moderate inversion, the same with a weaker hysteresis, four fingers wide); the kept one resizes Mdet_sw to 9.5 um and Mdet_hys to 60 um long. A level from the supply alone without thresholds needs a PTAT or bandgap reference that the bias strip does not hold.
+     - startup bench, every corner and crossing
+     - Run with the extracted core. fall_ripple 0 mV at the four corners (272 mV at ss_hot before). Assert 1.977, 1.817, 2.283 and 1.930 V at tt, ss_hot, ss_cold and ff_cold against ring tops of 1.733, 1.774, 1.875 and 1.636 V: the 0.1 V margin is missed at ss_hot (0.043 V). At sf_hot HOLD asserts at 1.614 V under the 1.640 V ring top and fall_ripple reads 198.8 mV, and hold_release misses at ff_hot_low and ff_hot_wcs; these stay listed in the crossings document.

@@ -116,7 +116,7 @@ At power-up a precharge cell holds INP at VMID and OUT at INN until the bias loo
 In test mode a 100 mV step at TEST_IN gives a -100 mV step at OUT, read 150 ns after the edge, because Ctest equals Cf.
 TEST_EN may rise any time after WAKE has fallen and fall at least 2 us later, with TEST_IN high or low. Each edge ties OUT to INN for about 0.3 us, so OUT is back at VMID well within 2 us. TEST_EN must be low during supply ramps and dips and must not change while the channel receives, because an edge in the middle of an echo leaves OUT off VMID for tens of microseconds.
 WAKE falls about 1 us after RDY and PWR_OK are both high, so PWR_OK must not be asserted before the supply has settled.
-Until the supply passes 1.88 to 2.43 V over the corners HOLD keeps the input tail off, so the amplifier cannot ring while the output stage is starved during a ramp or a dip. HOLD is asserted again about 0.15 V lower on a falling supply.
+Until the supply passes 2.08 to 2.49 V over the corners on a 10 us ramp (1.95 to 2.39 V on a 1 ms ramp) HOLD keeps the input tail off, so the amplifier cannot ring while the output stage is starved during a ramp or a dip. On a falling supply HOLD is asserted again at 1.82 to 2.28 V.
 PWR_OK must be low whenever VDD is below 2.7 V, and below 2.7 V the supply must fall no faster than 1 V/us. A droop that stays above 2.7 V may leave PWR_OK high.
 With IREF missing the bias and the output stage stay off and WAKE stays high, and the macro draws under 0.3 of its operating current.
 
@@ -124,7 +124,7 @@ With IREF missing the bias and the output stage stay off and WAKE stays high, an
 
 ![lna_core](doc/lna_core.png)
 
-lna_core is 613.1 x 125.6 um (77,003 um2 by signoff's area figure), drawn by one Magic Tcl script from the kit's device generators with every wire placed by its coordinates.
+lna_core is 630.4 x 134.6 um (84,846 um2 by signoff's area figure), drawn by one Magic Tcl script from the kit's device generators with every wire placed by its coordinates.
 The input pair's eight quarters form a common-centroid array (ABBA over BAAB) with a dummy at each row end, on an n-well tied to the tail, and INP reaches it along a VSS-shielded track from the left edge.
 The folding sinks, the cascodes and the top mirror are interdigitated in pairs. comp's eight units form one array beside the output pair, with OUT leaving at the right edge.
 The bias generator sits in a strip below on its own VDDB pin.
@@ -137,21 +137,25 @@ Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the project's one list of what is not met or not built yet, each with its reason.
 
 signoff/cowrie_echo.toml judges the macro with lna_core extracted. signoff/lna_core.toml judges the drawn core: DRC, LVS and extraction of its layout, and bias settling, open-loop distortion and OUT-to-INP coupling on the extracted core, which its benches place in the macro's schematic cells (startup) or load with fbnet (openloop).
-Each plain bench prints its operating point before any figure, and `scripts/post.tcl` fails the run unless that point converged without ngspice's transient fallback and INP and OUT lie within 20 mV of VMID.
+Every bench starts from one shared seed, `scripts/opstart.tcl`: the deck's own circuit is first solved with INP held at half the supply, which keeps the input pair in its range through gmin stepping, and every node of that solution becomes a nodeset of the deck, whose operating point then converges by Newton. ngspice's own homotopy folds at VMID's 7 MOhm half at ff_hot_wcs, which is why the seed exists.
+Each bench prints its operating point before any figure, and the run fails unless that point converged by Newton with no transient fallback, INP and OUT lie within 20 mV of VMID, WAKE and HOLD are low, RDY and REFOK high, and the tail and the output stage carry their ratio to IREF (50 and 35, from the core's sizes) within 10 %. The margin bench leaves the output stage to its own row output_iq.
+Where nothing is read yet (before PWR_OK in the power-up sequences, the lead-in of the distortion runs, below VDD = 1.0 V on long ramps) a transient leaves its step to the truncation error, then is stopped and resumed with the fine step, in one ngspice run (doc/notes/ci_time.md).
 The startup, margin and soa benches are Tcl commands that find each device by its nets in the netlist that signoff gives them, write their own decks and fail when a device is missing. The soa bench finds every device of the macro, the core's and the schematic cells' alike, and holds every pair of terminals and every node to the device ratings.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | both nulling resistors shorted, in comp's schematic and in the layout | tests/faults/short_nulling_resistors.patch | phase_margin: 53.3 deg at ff_cold, and one more corner under 55 deg |
 | the first stage's via loop stops one column short | tests/faults/layout_slip.patch | lvs of signoff/lna_core.toml |
-| the first stage's tail with 25 fingers in place of 50, in ota_fc's schematic and in the layout | tests/faults/halved_tail.patch | model_noise_floor: 5.28 nV/rtHz at ss_hot and 4.23 at tt, against 4.17 |
+| the first stage's tail with 25 fingers in place of 50, in ota_fc's schematic and in the layout | tests/faults/halved_tail.patch | output_iq: 14.9 IREF at ss_hot against at least 31.5 (halved_tail_iq). The entries on model_noise_floor and noise_5mhz are listed in signoff/pending, because the operating-point check now stops those benches on the patched copy |
+| the four TEST_EN edge clamps removed from wake | tests/faults/unclamped_edges.patch | soa_terminal: 7.14 V at ff_cold against 3.8 |
+| HOLD never asserted, in bias's schematic and in the layout | tests/faults/hold_defeated.patch | ramp_ripple at 10 us and 1 ms: 328.9 mV at tt on the 1 ms ramp |
 
 | Bench | Figures | Run |
 |---|---|---|
 | ac | gain_5mhz_db, f_low_khz, f_high_mhz | AC analysis, OUT over INP, transducer source, 5 pF load |
 | noise | vn_5mhz_nv | output noise over the gain at 5 MHz, transducer resistance noiseless |
 | loop | pm_deg | Tian's double injection between lna_core's OUT and everything it drives |
-| startup | settle_us, ripple_mv, release_v, dip_settle_us, dip_offset_mv, droop_out_mv, assert_v, iref_open_ratio, late_settle_us, late_out_mv | command: supply ramp of tramp (10 us unless set) at a largest step of 20 ns; VDD and VDDB pin currents, tail, both folding sinks, both replica stacks and the output device, each held to its operating point at full supply; OUT's ringing while WAKE is high; the supply at which HOLD releases. With the 10 us ramp also a dip to 1.0 V for 5 us with PWR_OK low, a droop of 0.3 V for 5 us with PWR_OK high, a slow fall and rise for HOLD's levels, IREF open, and IREF arriving 50 us after PWR_OK |
+| startup | settle_us, ripple_mv, release_v, seed_match_mv, seed_match_pct, dip_settle_us, dip_offset_mv, droop_out_mv, fall_ripple_mv, assert_v, iref_open_ratio, late_settle_us, late_out_mv | command: supply ramp of tramp (10 us unless set) at a largest step of 20 ns, on a long ramp from VDD = 1.0 V on; VDD and VDDB pin currents, tail, both folding sinks, both replica stacks and the output device, each held to its operating point at full supply; OUT's ringing while WAKE is high; the supply at which HOLD releases; the seeded operating point against the end of the 10 us ramp. With the 10 us ramp also a dip to 1.0 V for 5 us with PWR_OK low, a droop of 0.3 V for 5 us with PWR_OK high, a slow fall to 1.0 V and back with PWR_OK low below 2.7 V for OUT's ringing and HOLD's levels, IREF open, and IREF arriving 50 us after PWR_OK |
 | margin | margin_mv, iq_ua, iq_per_iref | command: VDS less VDSAT of 31 devices at rest and under 1.8 Vpp at 5 MHz; output quiescent current |
 | thd | thd_dbc, hd2_dbc, hd3_dbc | 1.8 Vpp at OUT, 8 coherent periods after 4 to settle, linearised to a 0.25 ns grid, Hann window |
 | power | power_mw | supply ramp, average supply power 2 to 5 us after WAKE falls, IREF included |
@@ -165,7 +169,7 @@ The startup, margin and soa benches are Tcl commands that find each device by it
 | psrr | psrr_1khz_db, psrr_100khz_db, psrr_1mhz_db, psrr_5mhz_db | supply to OUT over INP to OUT, each by AC analysis |
 | openloop | hd2_dbc, hd3_dbc | lna_core alone at 1.8 Vpp and 5 MHz, loaded by 5 pF and fbnet, DC point held by a lag-lead servo |
 | coupling | out_inp_ff | command: capacitance between OUT and INP in the extracted netlist |
-| soa | terminal_v, excursion_v | command: every device of the macro found by its nets; a 10 us ramp and a dip to 1.0 V at 1 V/us with PWR_OK from a supervisor at 2.7 V, the tester's sequence on the pad, and a burst 10 times full scale; the largest voltage between two terminals of any device and the largest excursion of any node beyond a rail |
+| soa | terminal_v, excursion_v | command: every device of the macro found by its nets; a 10 us ramp and a dip to 1.0 V at 1 V/us with PWR_OK from a supervisor at 2.7 V, the tester's sequence on the pad with TEST_EN glitches of 0.1 and 0.5 us, and a burst 10 times full scale; the largest voltage between two terminals of any device and the largest excursion of any node beyond a rail |
 | overload | recovery_us, gain_db, baseline_mv | a 12-cycle 5 MHz burst 10 times full scale from the transducer, then a full-scale echo 3 us after it |
 | model | gain_error_db, vn_fit_nv, gbw_fit_mhz, cpu_ratio and the fitted parameters | command: open-loop AC, two admittance runs, noise, an overdriven step and open-loop distortion of the core, the fit, then the macro around the fitted model and around the transistors |
 
