@@ -17,7 +17,6 @@ vdrive drive 0 dc 0
 xdut inp out test_in test_en iref pwr_ok vdd 0 cowrie_echo
 cload out 0 5p
 .csparam ramp_time={tramp}
-.csparam supply_level={vdd}
 
 .control
 shell tclsh $ROOT/scripts/opstart.tcl run.sp
@@ -26,20 +25,14 @@ save v(inp) v(out) v(xdut.vmid)
 op
 source run.check.sp
 
-* read 5 us after PWR_OK, once WAKE has fallen; from 1.0 V on the step stays under 100 ns, because
-* the extracted core does not converge through HOLD's release edge of about 0.4 us at 250 ns
+* read 5 us after PWR_OK, once WAKE has fallen; the step stays under 100 ns, because the
+* extracted core does not converge through HOLD's release edge of about 0.4 us at 250 ns
 let tran_step = ramp_time / 4000
 if tran_step gt 100n
   let tran_step = 100n
 end
 let tran_stop = ramp_time + 5u
-let fine_from = ramp_time / supply_level
-set nostepsizelimit
-stop when time > $&fine_from
-tran $&tran_step $&tran_stop
-unset nostepsizelimit
-delete all
-resume
+tran $&tran_step $&tran_stop 0 $&tran_step
 let read_at = ramp_time + 4.9u
 let inp_error = abs(v(inp) - v(xdut.vmid))
 let out_error = abs(v(out) - v(xdut.vmid))

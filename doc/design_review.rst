@@ -251,7 +251,7 @@ The last two columns name the bench or test that covers each case and what its r
    * - 39
      - A clean clone's .ci/run took 49 min wall and 224 CPU-min on 8 cores, five times the step before. mode and testecho took about 1,950 s of analysis each, startup 1,291 s with its 1 ms ramp at a 20 ns step, model 905 s, and the HOLD-defeated fault reran the 1 ms ramps at 174 to 224 s each.
      - blocks the next steps
-     - One transient runs in two parts: the truncation error alone sets the step where nothing is read (before PWR_OK in mode, testecho, powerup and power, the lead-in of thd, openloop, margin and the model's distortion run, below VDD = 1.0 V on the ramps), then the fine step. The two configurations run side by side, and .ci/run prints each bench's seconds against .ci/budgets with the wall and CPU time.
+     - One transient runs in two parts: the truncation error alone sets the step where nothing is read (before PWR_OK in mode, testecho, powerup and power, the lead-in of thd, openloop, margin and the model's distortion run), then the fine step. The same split below VDD = 1.0 V on the 1 ms ramps failed at ff_cold and ss_cold and is not kept. The two configurations run side by side, and .ci/run prints each bench's seconds against .ci/budgets with the wall and CPU time.
      - .ci/run on a clean clone
      - {CI39}
    * - 40
@@ -293,9 +293,9 @@ The last two columns name the bench or test that covers each case and what its r
    * - 46
      - Aiming the HOLD-defeated fault at the 10 us ramp alone would leave ramp_ripple at 1 ms without a fault while its step changes.
      - costs coverage
-     - The fault stays on both ramps, and the 1 ms ramp takes its 20 ns step from VDD = 1.0 V to 10 us after the ramp in one transient. Two decks joined by their node voltages were tried first and dropped, because the fault's ringing run found no operating point at the join.
+     - The fault stays on both ramps. A coarse step below VDD = 1.0 V was tried twice (two decks joined by their node voltages, and one transient stopped and resumed with a finer step) and dropped, because the fault's ringing run found no point at the join and the resumed run failed at ss_cold; the 1 ms ramp keeps its 20 ns step from end to end.
      - fault hold_defeated at 10 us and 1 ms, every corner
-     - Run. At tt the fault reads 328.9 mV at 1 ms (ring seen from VDD = 0.9 to 1.65 V), and the working design 0 mV with release 2.091 V.
+     - Run. With the resumed run at tt the fault read 328.9 mV at 1 ms (ring from VDD = 0.9 to 1.65 V) and the working design 0 mV with release 2.091 V; the faults check of the sign-off run holds the row at every corner.
    * - 47
      - A seeded operating point lands on the solver's branch, and with WAKE high INP, OUT, INN and T all sit at VMID, so INP and OUT within 20 mV of VMID pass a dead amplifier.
      - blocks truth of every figure

@@ -122,12 +122,12 @@ proc measure::converged {log} {
 }
 
 # The check prints each branch's design ratio to IREF from the core's sizes (50 for the tail,
-# 35 for the output stage). The output stage's replica has its drain a threshold above VSS while
-# OUT sits at half the supply, so the output stage reads 33.5 IREF at 3.0 V to 38.3 IREF at 3.6 V
-# over the corners and crossings, and its expected ratio is taken 3 % above the design's.
+# 35 for the output stage), and each branch must lie in its band around it. The class-AB stage's
+# quiescent current reads 33.5 to 38.3 IREF over the corners and 31.5 to 41.2 IREF over the
+# mismatch samples, so its band is the output_iq row's, -10 % to +20 %.
 namespace eval measure {
     variable op_names {vmid inp out vdd wake hold rdy refok iref tail tail_design output output_design}
-    variable op_ratios {tail 1.0 output 1.03}
+    variable op_ratios {tail {0.9 1.1} output {0.9 1.2}}
 }
 
 # skip names the quantities that a deck's circuit does not have (the model in place of the core)
@@ -205,7 +205,7 @@ proc measure::opcheck {log {skip {}} {window 0.02}} {
             }
         }
 
-        foreach {name factor} $op_ratios {
+        foreach {name band} $op_ratios {
             if {$name ni $wanted} {
                 continue
             }
@@ -214,10 +214,11 @@ proc measure::opcheck {log {skip {}} {window 0.02}} {
             if {$iref <= 0.0 || $design <= 0.0} {
                 error "IREF or the $name's design ratio is not positive"
             }
-            set ratio [expr {$factor * $design}]
+            lassign $band low high
             set share [expr {[dict get $point $name] / $iref}]
-            if {abs($share / $ratio - 1.0) > 0.1} {
-                error [format "%s current is %.1f IREF, not within 10 %% of %.2f" $name $share $ratio]
+            if {$share < $low * $design || $share > $high * $design} {
+                error [format "%s current is %.1f IREF, outside %.2f to %.2f" $name $share \
+                    [expr {$low * $design}] [expr {$high * $design}]]
             }
         }
     }

@@ -85,7 +85,7 @@ proc settle {name sources tran_line start read_at stop} {
     foreach branch $names {
         lappend control "echo final $branch \$&$branch"
     }
-    lappend control {*}$tran_line {*}$lets
+    lappend control $tran_line {*}$lets
     lappend control "let inp_error = abs(v(inp) - v(vmid))" "let out_error = abs(v(out) - v(vmid))"
     lappend control "meas tran inp_offset find inp_error at=$read_at" "meas tran out_offset find out_error at=$read_at"
     lappend control "echo offsets \$&inp_offset \$&out_offset"
@@ -172,12 +172,7 @@ if {[catch {
     set stop [expr {$tramp + 10e-6}]
     set sources [concat [supply "0 0 $tramp $vdd"] [reference "{iref}" "0 0 $tramp {iref}"] \
         [power_ok "0 0 $tramp 0 [expr {$tramp + 5e-9}] $vdd"]]
-    # a long ramp leaves the step to the truncation error below 1.0 V, where nothing can ring yet
-    set tran [list "tran $step $stop 0 $step"]
-    if {$tramp / 4000.0 > $step} {
-        set tran [fine_after [expr {$tramp * 1.0 / $vdd}] $step $stop]
-    }
-    set ramp [settle ramp $sources $tran $tramp [expr {$tramp + 5e-6}] $stop]
+    set ramp [settle ramp $sources "tran $step $stop 0 $step" $tramp [expr {$tramp + 5e-6}] $stop]
     puts "ramp $tramp_text, slowest [dict get $ramp slowest]"
     puts [format "settle_us = %.3f" [expr {[dict get $ramp settle] * 1e6}]]
     puts [format "ramp_offset_mv = %.2f" [dict get $ramp offset]]

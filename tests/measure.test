@@ -116,24 +116,24 @@ test opcheck-level-share {a level is judged against the printed supply, not a fi
 
 test opcheck-tail-half {a tail at half its ratio fails} -body {
     measure::opcheck [op_point tail 4.8e-4]
-} -returnCodes error -result {tail current is 24.0 IREF, not within 10 % of 50.00}
+} -returnCodes error -result {tail current is 24.0 IREF, outside 45.00 to 55.00}
 
 test opcheck-tail-double {a tail at twice its ratio fails} -body {
     measure::opcheck [op_point tail 1.92e-3]
-} -returnCodes error -result {tail current is 96.0 IREF, not within 10 % of 50.00}
+} -returnCodes error -result {tail current is 96.0 IREF, outside 45.00 to 55.00}
 
 test opcheck-tail-edges {9 % low passes, 11 % high fails} -body {
     list [measure::opcheck [op_point tail 9.1e-4]] \
         [catch {measure::opcheck [op_point tail 1.11e-3]} message] $message
-} -result {1 1 {tail current is 55.5 IREF, not within 10 % of 50.00}}
+} -result {1 1 {tail current is 55.5 IREF, outside 45.00 to 55.00}}
 
 test opcheck-output-double {an output stage at twice its ratio fails} -body {
     measure::opcheck [op_point output 1.44e-3]
-} -returnCodes error -result {output current is 72.0 IREF, not within 10 % of 36.05}
+} -returnCodes error -result {output current is 72.0 IREF, outside 31.50 to 42.00}
 
 test opcheck-swapped {the tail's and the output stage's currents swapped fail} -body {
     measure::opcheck [op_point tail 7.2e-4 output 9.6e-4]
-} -returnCodes error -result {tail current is 36.0 IREF, not within 10 % of 50.00}
+} -returnCodes error -result {tail current is 36.0 IREF, outside 45.00 to 55.00}
 
 test opcheck-iref-zero {IREF at zero fails} -body {
     measure::opcheck [op_point iref 0]
@@ -142,16 +142,20 @@ test opcheck-iref-zero {IREF at zero fails} -body {
 test opcheck-design-follows {a tail drawn with half its fingers is judged against its own design ratio} -body {
     list [measure::opcheck [op_point tail 4.8e-4 tail_design 25]] \
         [catch {measure::opcheck [op_point tail 9.6e-4 tail_design 25]} message] $message
-} -result {1 1 {tail current is 48.0 IREF, not within 10 % of 25.00}}
+} -result {1 1 {tail current is 48.0 IREF, outside 22.50 to 27.50}}
 
 test opcheck-design-missing {a point without the output stage's design ratio fails} -body {
     measure::opcheck [op_point output_design -]
 } -returnCodes error -result {operating point lacks output_design}
 
-test opcheck-output-edges {the output stage passes at 38.3 IREF, the most that the corners read, and fails at 40} -body {
-    list [measure::opcheck [op_point output 7.66e-4]] \
-        [catch {measure::opcheck [op_point output 8.0e-4]} message] $message
-} -result {1 1 {output current is 40.0 IREF, not within 10 % of 36.05}}
+test opcheck-output-edges {the output stage passes at 41.2 IREF, the most that the mismatch samples read, and fails at 43} -body {
+    list [measure::opcheck [op_point output 8.24e-4]] \
+        [catch {measure::opcheck [op_point output 8.6e-4]} message] $message
+} -result {1 1 {output current is 43.0 IREF, outside 31.50 to 42.00}}
+
+test opcheck-output-low {the output stage fails under 31.5 IREF} -body {
+    measure::opcheck [op_point output 6.2e-4]
+} -returnCodes error -result {output current is 31.0 IREF, outside 31.50 to 42.00}
 
 test opcheck-iref-garbled {a garbled IREF fails} -body {
     measure::opcheck [op_point iref 2e-5e]

@@ -139,7 +139,7 @@ SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the p
 signoff/cowrie_echo.toml judges the macro with lna_core extracted. signoff/lna_core.toml judges the drawn core: DRC, LVS and extraction of its layout, and bias settling, open-loop distortion and OUT-to-INP coupling on the extracted core, which its benches place in the macro's schematic cells (startup) or load with fbnet (openloop).
 Every bench starts from one shared seed, `scripts/opstart.tcl`: the deck's own circuit is first solved with INP held at half the supply, which keeps the input pair in its range through gmin stepping, and every node of that solution becomes a nodeset of the deck, whose operating point then converges by Newton. ngspice's own homotopy folds at VMID's 7 MOhm half at ff_hot_wcs, which is why the seed exists.
 Each bench prints its operating point before any figure, and the run fails unless that point converged by Newton with no transient fallback, INP and OUT lie within 20 mV of VMID, WAKE and HOLD are low, RDY and REFOK high, and the tail and the output stage carry their ratio to IREF (50 and 35, from the core's sizes) within 10 %. The margin bench leaves the output stage to its own row output_iq.
-Where nothing is read yet (before PWR_OK in the power-up sequences, the lead-in of the distortion runs, below VDD = 1.0 V on long ramps) a transient leaves its step to the truncation error, then is stopped and resumed with the fine step, in one ngspice run (doc/notes/ci_time.md).
+Where nothing is read yet (before PWR_OK in the power-up sequences, the lead-in of the distortion runs) a transient leaves its step to the truncation error, then is stopped and resumed with the fine step, in one ngspice run (doc/notes/ci_time.md).
 The startup, margin and soa benches are Tcl commands that find each device by its nets in the netlist that signoff gives them, write their own decks and fail when a device is missing. The soa bench finds every device of the macro, the core's and the schematic cells' alike, and holds every pair of terminals and every node to the device ratings.
 
 | Fault | Patch | Caught by |
@@ -155,7 +155,7 @@ The startup, margin and soa benches are Tcl commands that find each device by it
 | ac | gain_5mhz_db, f_low_khz, f_high_mhz | AC analysis, OUT over INP, transducer source, 5 pF load |
 | noise | vn_5mhz_nv | output noise over the gain at 5 MHz, transducer resistance noiseless |
 | loop | pm_deg | Tian's double injection between lna_core's OUT and everything it drives |
-| startup | settle_us, ripple_mv, release_v, seed_match_mv, seed_match_pct, dip_settle_us, dip_offset_mv, droop_out_mv, fall_ripple_mv, assert_v, iref_open_ratio, late_settle_us, late_out_mv | command: supply ramp of tramp (10 us unless set) at a largest step of 20 ns, on a long ramp from VDD = 1.0 V on; VDD and VDDB pin currents, tail, both folding sinks, both replica stacks and the output device, each held to its operating point at full supply; OUT's ringing while WAKE is high; the supply at which HOLD releases; the seeded operating point against the end of the 10 us ramp. With the 10 us ramp also a dip to 1.0 V for 5 us with PWR_OK low, a droop of 0.3 V for 5 us with PWR_OK high, a slow fall to 1.0 V and back with PWR_OK low below 2.7 V for OUT's ringing and HOLD's levels, IREF open, and IREF arriving 50 us after PWR_OK |
+| startup | settle_us, ripple_mv, release_v, seed_match_mv, seed_match_pct, dip_settle_us, dip_offset_mv, droop_out_mv, fall_ripple_mv, assert_v, iref_open_ratio, late_settle_us, late_out_mv | command: supply ramp of tramp (10 us unless set) at a largest step of 20 ns; VDD and VDDB pin currents, tail, both folding sinks, both replica stacks and the output device, each held to its operating point at full supply; OUT's ringing while WAKE is high; the supply at which HOLD releases; the seeded operating point against the end of the 10 us ramp. With the 10 us ramp also a dip to 1.0 V for 5 us with PWR_OK low, a droop of 0.3 V for 5 us with PWR_OK high, a slow fall to 1.0 V and back with PWR_OK low below 2.7 V for OUT's ringing and HOLD's levels, IREF open, and IREF arriving 50 us after PWR_OK |
 | margin | margin_mv, iq_ua, iq_per_iref | command: VDS less VDSAT of 31 devices at rest and under 1.8 Vpp at 5 MHz; output quiescent current |
 | thd | thd_dbc, hd2_dbc, hd3_dbc | 1.8 Vpp at OUT, 8 coherent periods after 4 to settle, linearised to a 0.25 ns grid, Hann window |
 | power | power_mw | supply ramp, average supply power 2 to 5 us after WAKE falls, IREF included |
