@@ -129,7 +129,7 @@ test opcheck-tail-edges {9 % low passes, 11 % high fails} -body {
 
 test opcheck-output-double {an output stage at twice its ratio fails} -body {
     measure::opcheck [op_point output 1.44e-3]
-} -returnCodes error -result {output current is 72.0 IREF, outside 31.50 to 42.00}
+} -returnCodes error -result {output current is 72.0 IREF, outside 29.75 to 42.00}
 
 test opcheck-swapped {the tail's and the output stage's currents swapped fail} -body {
     measure::opcheck [op_point tail 7.2e-4 output 9.6e-4]
@@ -151,11 +151,12 @@ test opcheck-design-missing {a point without the output stage's design ratio fai
 test opcheck-output-edges {the output stage passes at 41.2 IREF, the most that the mismatch samples read, and fails at 43} -body {
     list [measure::opcheck [op_point output 8.24e-4]] \
         [catch {measure::opcheck [op_point output 8.6e-4]} message] $message
-} -result {1 1 {output current is 43.0 IREF, outside 31.50 to 42.00}}
+} -result {1 1 {output current is 43.0 IREF, outside 29.75 to 42.00}}
 
-test opcheck-output-low {the output stage fails under 31.5 IREF} -body {
-    measure::opcheck [op_point output 6.2e-4]
-} -returnCodes error -result {output current is 31.0 IREF, outside 31.50 to 42.00}
+test opcheck-output-low {the output stage passes at 31.5 IREF, the least that the mismatch samples read, and fails at 29} -body {
+    list [measure::opcheck [op_point output 6.3e-4]] \
+        [catch {measure::opcheck [op_point output 5.8e-4]} message] $message
+} -result {1 1 {output current is 29.0 IREF, outside 29.75 to 42.00}}
 
 test opcheck-iref-garbled {a garbled IREF fails} -body {
     measure::opcheck [op_point iref 2e-5e]

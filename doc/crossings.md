@@ -9,7 +9,7 @@ crossings/run.sh        # signoff sim crossings/crossings.toml BENCH -j 3
 
 crossings/run.sh runs ac, noise, loop, margin and soa at every crossing, the startup bench at its default 10 us ramp (which carries the dip, the droop, the slow fall for HOLD's levels, IREF open and late IREF) and again at 1 us and 1 ms ramps, and teststep with 12 mismatch samples at the sf and fs crossings.
 
-The figures below come from one pass of those commands on this tree, except that the 1 us and 1 ms startup runs were made with `--at tramp=1u,10u,1m` in one call (their 10 us figures agree with the plain run).
+The figures below come from one pass of those commands on this tree (commit b68c951 for the design), except that the default startup run, its 1 ms ramps and the four teststep runs were made again after a bench fix (the dip decks, and the output stage's band of the operating-point check), with the same commands and `--at tramp=1m` for the 1 ms ramps. Every bench starts from the shared seed, and every crossing now has its operating point, ff_hot_wcs included.
 
 | Corner | Process | Supply (V) | Temperature (C) | Passives | IREF (uA) |
 |---|---|---|---|---|---|
@@ -25,71 +25,74 @@ The figures below come from one pass of those commands on this tree, except that
 
 ## Results
 
-A figure that misses its limit is marked with an asterisk. "no op" means that the bench stopped because ngspice found no operating point.
+A figure that misses its limit is marked with an asterisk.
 
 | Corner | Gain at 5 MHz (dB) | Band (kHz to MHz) | Noise at 5 MHz (nV/rtHz) | Phase margin (deg) | Least saturation margin (mV) | Iq per IREF |
 |---|---|---|---|---|---|---|
 | Limit | 14.5 to 15.5 | at most 20, at least 15 | at most 5 (stretch 4) | at least 55 | at least 100 | 31.5 to 42 |
 | ff_hot_low | 15.12 | 13.23 to 54.2 | 3.63 | 64.2 | 146 | 34.9 |
-| ss_hot_bcs | 15.13 | 13.23 to 46.2 | 3.98 | 62.8 | 121 | 33.8 |
-| ss_cold_bcs | 15.12 | 10.88 to 54.0 | 3.15 | 63.5 | 119 | 33.5 |
-| ff_hot_wcs | no op* | no op* | no op* | no op* | no op* | no op* |
-| ff_cold_wcs | 15.06 | 5.34 to 46.9 | 2.82 | 72.6 | 157 | 38.2 |
+| ss_hot_bcs | 15.13 | 13.24 to 46.2 | 3.98 | 62.8 | 120 | 33.8 |
+| ss_cold_bcs | 15.12 | 10.88 to 54.0 | 3.15 | 63.5 | 118 | 33.5 |
+| ff_hot_wcs | 15.06 | 6.50 to 40.8 | 3.55 | 70.8 | 116 | 37.9 |
+| ff_cold_wcs | 15.07 | 5.34 to 46.9 | 2.82 | 72.6 | 157 | 38.2 |
 | tt_hot_bcs | 15.12 | 13.23 to 50.1 | 3.79 | 64.1 | 143 | 36.0 |
 | ss_cold_high | 15.06 | 5.34 to 40.8 | 3.08 | 70.3 | 122 | 37.2 |
-| sf_hot | 15.10 | 8.93 to 44.4 | 3.72 | 66.1 | 141 | 34.1 |
-| sf_cold | 15.09 | 7.34 to 51.1 | 2.95 | 68.5 | 139 | 37.5 |
-| fs_hot | 15.09 | 8.93 to 43.4 | 3.78 | 66.5 | no op* | no op* |
-| fs_cold | 15.09 | 7.34 to 49.8 | 2.99 | 68.9 | 142 | 38.0 |
+| sf_hot | 15.10 | 8.93 to 44.4 | 3.72 | 66.1 | 140 | 34.1 |
+| sf_cold | 15.09 | 7.34 to 51.0 | 2.95 | 68.5 | 139 | 37.5 |
+| fs_hot | 15.09 | 8.93 to 43.4 | 3.78 | 66.5 | 138 | 34.5 |
+| fs_cold | 15.09 | 7.34 to 49.7 | 2.99 | 68.9 | 141 | 38.0 |
 
-The startup bench gives the following, with the ramps in the order 1 us, 10 us and 1 ms. The own rows hold the settling at all three ramps, the ripple and the release level at 10 us and 1 ms.
+The startup bench gives the following. The own rows hold the settling at all three ramps, the ripple and the release level at 10 us and 1 ms, the fall's ripple and the seed at the 10 us ramp; the 1 us release is printed only.
 
-| Corner | Bias settling (us) | OUT ripple (mV) | HOLD release (V) | Settling after the dip (us) | Offset after the dip (mV) | OUT after the droop (mV) | HOLD asserted (V), hysteresis (V) | Supply current with IREF open, per operating current | Settling after late IREF (us) | OUT after late IREF (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Limit | at most 2 | at most 20 | 1.8 to 2.5 | at most 2 | at most 20 | at most 20 | none | at most 1 | at most 2 | at most 20 |
-| ff_hot_low | 0.077, 0.003, 0.003 | 13.2, 56.3* | 2.32, 1.69*, 1.52* | 0.041 | 2.2 | 6.2 | not asserted above 1.5 V | 0.23 | 0.53 | 3.1 |
-| ss_hot_bcs | 0.086, 0.004, 0.004 | 6.3, 21.5* | 2.57, 2.04, 1.88 | 0.060 | 4.3 | 6.2 | 1.72, 0.19 | 0.29 | 0.62 | 5.3 |
-| ss_cold_bcs | 0.193, 0.004, 0.004 | 0, 0 | 2.85, 2.43, 2.32 | 0.067 | 3.0 | 5.4 | 2.20, 0.14 | 0.32 | 0.60 | 4.0 |
-| ff_hot_wcs | no op* | no op* | no op* | no op* | no op* | no op* | no op | no op* | no op* | no op* |
-| ff_cold_wcs | 0.320, 0.003, 0.003 | 0, 0 | 2.55, 2.10, 1.98 | 0.256 | 0.8 | 3.0 | 1.85, 0.15 | 0.24 | 0.67 | 0.8 |
-| tt_hot_bcs | 0.082, 0.003, 0.004 | 0, 24.0* | 2.51, 1.88, 1.70* | 0.058 | 2.3 | 6.1 | 1.53, 0.20 | 0.28 | 0.56 | 3.6 |
-| ss_cold_high | 0.345, 0.003, 0.004 | 15.5, 0 | 2.91, 2.44, 2.32 | 0.261 | 1.9 | 3.0 | 2.19, 0.15 | 0.32 | 0.75 | 2.0 |
-| sf_hot | 0.243, 0.004, 0.004 | 18.1, 0 | 2.44, 1.85, 1.68* | 0.069 | 2.2 | 4.7 | 1.51, 0.19 | 0.24 | 0.66 | 3.2 |
-| sf_cold | 0.247, 0.003, 0.003 | 0, 0 | 2.72, 2.25, 2.13 | 0.095 | 1.2 | 3.9 | 2.00, 0.15 | 0.30 | 0.62 | 1.7 |
-| fs_hot | 0.244, 0.004, 0.004 | 10.0, 0 | 2.43, 1.89, 1.73* | 0.068 | 1.7 | 4.6 | 1.56, 0.19 | 0.23 | 0.64 | 2.8 |
-| fs_cold | 0.247, 0.003, 0.003 | 0, 0 | 2.75, 2.30, 2.18 | 0.096 | 1.3 | 3.9 | 2.05, 0.15 | 0.29 | 0.61 | 1.6 |
+| Corner | Bias settling, 1 us, 10 us, 1 ms (us) | OUT ripple, 10 us, 1 ms (mV) | HOLD release, 1 us, 10 us, 1 ms (V) | Fall ripple (mV) | HOLD asserted (V) | Seed against ramp end (mV, %) | Settling after the dip (us) | Offset after the dip (mV) | OUT after the droop (mV) | IREF open, per operating current | Settling after late IREF (us) | OUT after late IREF (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | at most 2 | at most 20 | 1.8 to 2.5 | at most 20 | none | at most 5, at most 1 | at most 2 | at most 20 | at most 20 | at most 1 | at most 2 | at most 20 |
+| ff_hot_low | 0.077, 0.003, 0.003 | 15.2, 28.5* | 1.960, 1.727*, 1.586* | 0.0 | 1.451 | 4.59, 0.011 | 0.041 | 2.4 | 6.2 | 0.23 | 0.50 | 2.8 |
+| ss_hot_bcs | 0.087, 0.004, 0.004 | 8.6, 0.0 | 2.246, 2.084, 1.951 | 0.0 | 1.817 | 1.47, 0.002 | 0.060 | 4.3 | 6.2 | 0.29 | 0.57 | 5.2 |
+| ss_cold_bcs | 0.084, 0.004, 0.004 | 0.0, 0.0 | 2.747, 2.485, 2.390 | 0.0 | 2.283 | 3.44, 0.012 | 0.068 | 3.1 | 5.4 | 0.32 | 0.57 | 4.1 |
+| ff_hot_wcs | 0.310, 0.003, 0.003 | 0.0, 0.0 | 2.076, 1.743*, 1.587* | 0.0 | 1.442 | 4.73, 0.012 | 0.244 | 0.5 | 3.5 | 0.23 | 0.68 | 0.9 |
+| ff_cold_wcs | 0.319, 0.003, 0.003 | 0.0, 0.0 | 2.378, 2.145, 2.038 | 0.0 | 1.930 | 2.06, 0.003 | 0.256 | 0.7 | 3.0 | 0.24 | 0.67 | 0.8 |
+| tt_hot_bcs | 0.081, 0.003, 0.004 | 6.1, 6.4 | 2.123, 1.916, 1.773* | 0.0 | 1.635 | 3.52, 0.008 | 0.058 | 2.5 | 6.1 | 0.28 | 0.53 | 3.3 |
+| ss_cold_high | 0.346, 0.003, 0.003 | 38.6*, 0.0 | 2.773, 2.496, 2.391 | 0.0 | 2.278 | 3.65, 0.016 | 0.261 | 1.8 | 3.0 | 0.32 | 0.74 | 2.0 |
+| sf_hot | 0.243, 0.004, 0.004 | 19.4, 0.0 | 2.052, 1.881, 1.747* | 200.8* | 1.614 | 5.25*, 0.010 | 0.070 | 2.1 | 4.7 | 0.24 | 0.64 | 3.1 |
+| sf_cold | 0.248, 0.003, 0.003 | 0.0, 0.0 | 2.555, 2.295, 2.190 | 0.0 | 2.080 | 2.82, 0.006 | 0.096 | 1.1 | 3.9 | 0.30 | 0.63 | 1.6 |
+| fs_hot | 0.239, 0.004, 0.004 | 11.3, 0.0 | 2.087, 1.933, 1.795* | 0.0 | 1.661 | 1.34, 0.002 | 0.069 | 1.6 | 4.6 | 0.23 | 0.61 | 2.7 |
+| fs_cold | 0.247, 0.003, 0.003 | 0.0, 0.0 | 2.608, 2.349, 2.242 | 0.0 | 2.131 | 2.42, 0.011 | 0.096 | 1.2 | 3.9 | 0.29 | 0.61 | 1.6 |
 
 The droop row is held at ss_hot and ss_cold only. The figures at the other crossings are given for comparison.
 
-The soa bench covers power-up with a dip to 1.0 V, the tester's sequence and a burst 10 times full scale.
+The soa bench covers power-up with a dip to 1.0 V, the tester's sequence with TEST_EN glitches of 0.1 and 0.5 us, and a burst 10 times full scale. The worst node is the core's tail above VDD at most crossings, IREF at ff_hot_low and sf_hot, and wake's DELB at ff_hot_wcs.
 
-| Corner | Largest terminal voltage (V) | Largest excursion past a rail (V) | Node of the worst excursion |
-|---|---|---|---|
-| Limit | at most 3.8 | at most 0.5 | |
-| ff_hot_low | 3.152 | 0.544* | xwake.pstack, below VSS |
-| ss_hot_bcs | 3.163 | 0.455 | xwake.pstack, below VSS |
-| ss_cold_bcs | 3.134 | 0.374 | xcore.xfc_tail, above VDD |
-| ff_hot_wcs | no op* | no op* | none |
-| ff_cold_wcs | 3.763 | 0.458 | xwake.pstack, below VSS |
-| tt_hot_bcs | 3.463 | 0.500 | xwake.pstack, below VSS |
-| ss_cold_high | 3.766 | 0.391 | xcore.xfc_tail, above VDD |
-| sf_hot | 3.164 | 0.522* | xwake.pstack, below VSS |
-| sf_cold | 3.754 | 0.436 | xwake.pstack, below VSS |
-| fs_hot | 3.155 | 0.502* | xwake.stack, above VDD |
-| fs_cold | 3.757 | 0.427 | xwake.stack, above VDD |
+| Corner | Largest terminal voltage (V) | Largest excursion past a rail (V) |
+|---|---|---|
+| Limit | at most 3.8 | at most 0.5 |
+| ff_hot_low | 3.083 | 0.126 |
+| ss_hot_bcs | 3.090 | 0.211 |
+| ss_cold_bcs | 3.100 | 0.376 |
+| ff_hot_wcs | 3.710 | 0.133 |
+| ff_cold_wcs | 3.713 | 0.173 |
+| tt_hot_bcs | 3.388 | 0.105 |
+| ss_cold_high | 3.703 | 0.392 |
+| sf_hot | 3.090 | 0.157 |
+| sf_cold | 3.704 | 0.246 |
+| fs_hot | 3.089 | 0.128 |
+| fs_cold | 3.712 | 0.309 |
 
-The test step error over 12 mismatch samples was 0.444 to 0.497 % at sf_hot, 0.537 to 0.589 % at sf_cold (11 samples), 0.445 to 0.497 % at fs_hot and 0.539 to 0.591 % at fs_cold, against -5 to 5 %.
+The test step error over 12 mismatch samples is 0.443 to 0.519 % at sf_hot, 0.535 to 0.612 % at sf_cold, 0.444 to 0.520 % at fs_hot and 0.537 to 0.614 % at fs_cold, against -5 to 5 %, with every sample converged.
+
+## HOLD-defeated ring tops
+
+The assert level must lie at least 0.1 V above the supply at which the loop, with HOLD defeated, still rings on a slow fall. The tops were measured once with tests/faults/hold_defeated.patch on a scratch copy (startup bench, slow fall to 1.0 V): 1.733 V at tt, 1.774 V at ss_hot, 1.875 V at ss_cold, 1.636 V at ff_cold, 1.640 V at sf_hot, 1.630 V at tt_hot_bcs and 1.764 V at ss_hot_bcs, and no ring at ff_hot_low. Against the assert levels above, the margin is 0.24, 0.04, 0.41 and 0.29 V at the four corners, 0.01 V at tt_hot_bcs and 0.05 V at ss_hot_bcs, and -0.03 V at sf_hot.
 
 ## Misses
 
-1. ff_hot_wcs has no operating point with the extracted core, so every bench stops there. The circuit has one: a DC sweep of the supply reaches VMID and OUT at 1.798 V, and `op` converges from that solution. Gmin stepping fails because VMID is a 7 MOhm node, as described in doc/notes/ff_hot_wcs_operating_point.md. No small and safe design change was found, since only a stronger VMID divider converges and the 14 MOhm halves are needed for the droop. The same failure stopped the margin bench at fs_hot and the second operating point of teststep's sample 10 at sf_cold.
-2. HOLD releases under 1.8 V on the 1 ms ramp at ff_hot_low (1.518 V), sf_hot (1.678 V), tt_hot_bcs (1.704 V) and fs_hot (1.726 V), and on the 10 us ramp at ff_hot_low (1.694 V). At the four corners of the sign-off the row holds (1.88 to 2.43 V in the sign-off runs, not repeated here).
-3. The ramp ripple row reads 56.3 mV (ff_hot_low), 24.0 mV (tt_hot_bcs) and 21.5 mV (ss_hot_bcs) on the 1 ms ramp. This is not ringing. At HOLD's release OUT falls from near VDD to VSS, stays there for 0.4 us, and then rises to VMID in one damped recovery of about 0.6 us with two small dips on the way (at ff_hot_low 0.503 V to 0.447 V and 0.603 V to 0.591 V). The ripple measure reads the step from VSS and the first dip as alternating swings. Every cold crossing reads 0 mV on the 1 ms ramp.
-4. The slow fall to 1.5 V does not assert HOLD at ff_hot_low, so its hysteresis there is not measured. HOLD is asserted at 1.51 to 1.56 V at sf_hot, fs_hot and tt_hot_bcs. This has no row of its own.
-5. The soa excursion exceeds 0.5 V at ff_hot_low (0.544 V), sf_hot (0.522 V) and fs_hot (0.502 V), and reads 0.500 V at tt_hot_bcs (0.50005 V before rounding). The nodes are the floating stack nodes of wake's Schmitt trigger (PSTACK) and of its NAND (STACK) during the dip. When PWR_OK falls, PSTACK is left at a threshold above VSS with both of its PMOS off, and it then follows the n-well down with the 1 V/us fall of the supply to 0.54 V below VSS. STACK is left at VDD less a threshold (2.04 V at ff_hot_low) and sinks only to 1.51 V while the supply falls to 1.0 V. Both junctions stay reverse biased. The largest terminal voltage is 3.77 V (ss_cold_high), within 3.8 V.
+1. hold_release misses its 1.8 V floor at the hot fast crossings: 1.727 V (10 us) and 1.586 V (1 ms) at ff_hot_low, 1.743 and 1.587 V at ff_hot_wcs, and 1.773 V (tt_hot_bcs), 1.747 V (sf_hot) and 1.795 V (fs_hot) on the 1 ms ramp. The detector is three thresholds in series and moves about 5 mV/K. Three detector attempts are recorded in doc/notes/hold_detector_levels.md, and a flat level needs a reference that does not come from thresholds.
+2. ramp_ripple reads 28.5 mV on the 1 ms ramp at ff_hot_low. Tian's loop at the release supply has no crossover at 1.52 V and 28.7 deg at 1.8 V there (doc/notes/release_loop_margin.md), so the dips after the release are the ring of a loop with too little margin, and the measure is kept. At ss_cold_high the 10 us ramp reads 38.6 mV: OUT has one notch at 3.6 us (VDD near 1.3 V, HOLD still high) followed by a slow dip of 0.1 V, with no sustained ringing; its cause was not found.
+3. fall_ripple reads 200.8 mV at sf_hot, where HOLD asserts at 1.614 V, under the 1.640 V top of the HOLD-defeated ring. The 0.1 V margin is also missed at ss_hot (0.04 V, a corner of the sign-off, where fall_ripple still reads 0), tt_hot_bcs and ss_hot_bcs.
+4. The seeded operating point lies 5.25 mV from the end of the 10 us ramp at sf_hot, against 5 mV, because VMID has not yet decayed from the step it takes when WAKE releases the fast divider (doc/notes/seed_match_sf_hot.md).
 
-Every other figure meets its limit at every crossing where the bench ran. The stretch noise goal of 4 nV/rtHz is met everywhere, most narrowly at ss_hot_bcs (3.98).
+Every other figure meets its limit at every crossing. The stretch noise goal of 4 nV/rtHz is met everywhere, most narrowly at ss_hot_bcs (3.98).
 
 ## What was not run
 
-The ramp, thd, power, echo, powerup, mode, testecho, toggle, psrr, overload and model benches were not run at the crossings. No figure at ff_hot_wcs exists for any bench.
+The ramp, thd, power, echo, powerup, mode, testecho, toggle, psrr, overload and model benches were not run at the crossings.
