@@ -253,7 +253,7 @@ The last two columns name the bench or test that covers each case and what its r
      - blocks the next steps
      - One transient runs in two parts: the truncation error alone sets the step where nothing is read (before PWR_OK in mode, testecho, powerup and power, the lead-in of thd, openloop, margin and the model's distortion run), then the fine step. The same split below VDD = 1.0 V on the 1 ms ramps failed at ff_cold and ss_cold and is not kept. The two configurations run side by side, and .ci/run prints each bench's seconds against .ci/budgets with the wall and CPU time.
      - .ci/run on a clean clone
-     - {CI39}
+     - Run on a clean clone of b68c951: 69 min 35 s wall and 233 CPU-min on 8 cores, with crossing and long runs niced beside it, against 49 min and 224 CPU-min before. The aims (20 min, 100 CPU-min) and the 30 min bar are missed: the 1 ms ramps of startup and of the HOLD-defeated fault still run at 20 ns from end to end (2,389 s for the fault), because their split failed (case 46). Listed in the README with each bench's seconds.
    * - 40
      - At the crossing ff_hot_wcs no bench found its operating point, nor fs_hot's margin deck and sample 10 of teststep at sf_cold. gmin stepping folds at VMID's 7 MOhm half, and source stepping meets HOLD's hysteresis.
      - blocks sign-off at a legal operating point
@@ -277,7 +277,7 @@ The last two columns name the bench or test that covers each case and what its r
      - minor
      - Every figure re-run on this tree, naming its run.
      - README read against the sign-off run
-     - {CI43}
+     - Run. The README's table gives the clean-clone sign-off run of b68c951, and lna_core's drawn size (630.4 x 134.6 um, 84,846 um2).
    * - 44
      - TEST_EN pulses of 100 and 500 ns defeated the edge-detector clamp, whose gate switched about 1 us after the edge: ER fell to -0.94 V at ff_cold and Mnor_pb saw about 4.5 V.
      - costs reliability
@@ -299,7 +299,7 @@ The last two columns name the bench or test that covers each case and what its r
    * - 47
      - A seeded operating point lands on the solver's branch, and with WAKE high INP, OUT, INN and T all sit at VMID, so INP and OUT within 20 mV of VMID pass a dead amplifier.
      - blocks truth of every figure
-     - The check also requires WAKE and HOLD low, RDY and REFOK high, and the tail and output stage within 10 % of their ratio to IREF, taken from the core's sizes. Own rows seed_voltage and seed_current hold the seeded point to the end of the 10 us ramp (5 mV, 1 %). The margin bench leaves the output stage's current to its own row output_iq.
+     - The check also requires WAKE and HOLD low, RDY and REFOK high, and the tail within 10 % of its ratio to IREF and the output stage within -15 % to +20 % of its own, both taken from the core's sizes; the output band is wider because the class-AB stage reads 31.5 to 41.2 IREF over the mismatch samples. Own rows seed_voltage and seed_current hold the seeded point to the end of the 10 us ramp (5 mV, 1 %). The margin bench leaves the output stage's current to its own row output_iq.
      - every bench's operating-point check; startup bench; tcltest dead-amplifier case
      - Run. Seed against ramp end 1.22 to 4.73 mV and at most 0.016 % at the corners and crossings, except sf_hot at 5.30 mV (listed miss). Under the halved-tail patch the check stops the noise and model benches, so those two faults are listed in signoff/pending and the new fault halved_tail_iq catches the patch on output_iq (14.9 against 31.5 at ss_hot).
    * - 48
