@@ -251,7 +251,7 @@ The last two columns name the bench or test that covers each case and what its r
    * - 39
      - A clean clone's .ci/run took 49 min wall and 224 CPU-min on 8 cores, five times the step before. mode and testecho took about 1,950 s of analysis each, startup 1,291 s with its 1 ms ramp at a 20 ns step, model 905 s, and the HOLD-defeated fault reran the 1 ms ramps at 174 to 224 s each.
      - blocks the next steps
-     - One transient runs in two parts: the truncation error alone sets the step where nothing is read (before PWR_OK in mode, testecho, powerup and power, the lead-in of thd, openloop, margin and the model's distortion run), then the fine step. The same split below VDD = 1.0 V on the 1 ms ramps failed at ff_cold and ss_cold and is not kept. The two configurations run side by side, and .ci/run prints each bench's seconds against .ci/budgets with the wall and CPU time.
+     - One transient runs in two parts: the truncation error alone sets the step where nothing is read (before PWR_OK in mode, testecho, powerup and power, the settling periods of thd, openloop, margin and the model's distortion run), then the fine step. The same split below VDD = 1.0 V on the 1 ms ramps failed at ff_cold and ss_cold and is not kept. The two configurations run side by side, and .ci/run prints each bench's seconds against .ci/budgets with the wall and CPU time.
      - .ci/run on a clean clone
      - Run on a clean clone of b68c951: 69 min 35 s wall and 233 CPU-min on 8 cores, with crossing and long runs niced beside it, against 49 min and 224 CPU-min before. The aims (20 min, 100 CPU-min) and the 30 min bar are missed: the 1 ms ramps of startup and of the HOLD-defeated fault still run at 20 ns from end to end (2,389 s for the fault), because their split failed (case 46). Listed in the README with each bench's seconds.
    * - 40

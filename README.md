@@ -144,7 +144,7 @@ SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the p
 signoff/cowrie_echo.toml judges the macro with lna_core extracted. signoff/lna_core.toml judges the drawn core: DRC, LVS and extraction of its layout, and bias settling, open-loop distortion and OUT-to-INP coupling on the extracted core, which its benches place in the macro's schematic cells (startup) or load with fbnet (openloop).
 Every bench starts from one shared seed, `scripts/opstart.tcl`: the deck's own circuit is first solved with INP held at half the supply, which keeps the input pair in its range through gmin stepping, and every node of that solution becomes a nodeset of the deck, whose operating point then converges by Newton. ngspice's own homotopy folds at VMID's 7 MOhm half at ff_hot_wcs, which is why the seed exists.
 Each bench prints its operating point before any figure, and the run fails unless that point converged by Newton with no transient fallback, INP and OUT lie within 20 mV of VMID, WAKE and HOLD are low, RDY and REFOK high, the tail carries its ratio to IREF (50, from the core's sizes) within 10 %, and the output stage its ratio (35) within -15 % to +20 %, since mismatch samples read 31.5 to 41.2. The margin bench leaves the output stage to its own row output_iq.
-Where nothing is read yet (before PWR_OK in the power-up sequences, the lead-in of the distortion runs) a transient leaves its step to the truncation error, then is stopped and resumed with the fine step, in one ngspice run (doc/notes/ci_time.md).
+Where nothing is read yet (before PWR_OK in the power-up sequences, the settling periods of the distortion runs) a transient leaves its step to the truncation error, then is stopped and resumed with the fine step, in one ngspice run (doc/notes/ci_time.md).
 The startup, margin and soa benches are Tcl commands that find each device by its nets in the netlist that signoff gives them, write their own decks and fail when a device is missing. The soa bench finds every device of the macro, the core's and the schematic cells' alike, and holds every pair of terminals and every node to the device ratings.
 
 | Fault | Patch | Caught by |
