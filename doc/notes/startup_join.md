@@ -11,4 +11,4 @@ The second kept one transient: the step was left to the truncation error up to 1
 An initial condition on every node is not the state of the circuit, and a ringing circuit has no nearby DC point at the join. After the resume, the steps before the pause had grown to about 20 us against the new 100 ns limit; the cause of the failed first point was not found.
 
 ## Fix
-None kept. The startup bench's ramps run at their fine step from end to end and the ramp bench at a 4000th of the ramp (at most 100 ns), as before; the split stays only where the step before the pause is already short (the power-up sequences at PWR_OK's edge and the distortion runs' lead-in).
+None kept. The startup bench's ramps run at their fine step from end to end and the ramp bench at a 4000th of the ramp (at most 100 ns), as before; the split stays only where the step before the pause is already short (the power-up sequences at PWR_OK's edge and the distortion runs' settling periods).
