@@ -92,6 +92,25 @@ proc op_skip {core macro} {
     return $skip
 }
 
+# a transient at the largest step of tstep inside each window {from to ...} and at the truncation
+# error's own step between them, paused and resumed as in fine_after; a window may start at 0
+proc fine_windows {step stop windows} {
+    set lines {}
+    set run "tran $step $stop"
+    foreach {from to} $windows {
+        if {[seconds $from] > 0.0} {
+            if {$run ne "resume"} {
+                lappend lines "set nostepsizelimit"
+            }
+            lappend lines "stop when time > $from" $run "unset nostepsizelimit" "delete all"
+            set run resume
+        }
+        lappend lines "stop when time > $to" $run "set nostepsizelimit" "delete all"
+        set run resume
+    }
+    return [list {*}$lines resume "unset nostepsizelimit"]
+}
+
 # closed loop in the macro: steps of +0.5 V and then -1 V at INP, which ask OUT for more than either
 # rail, from 50 Ohm and through 10 nF because the transducer's motional branch would round a step off
 set step_sources [concat $settled {
@@ -100,12 +119,8 @@ set step_sources [concat $settled {
     "rstep step_source step_couple 50"
     "cstep step_couple inp 10n"
 }]
-set step_control {
-    "save v(inp) v(out) v(vmid) v(vdd)"
-    "tran 0.1n 1.2u 0 0.1n"
-    "linearize v(out) v(vdd)"
-    "wrdata step.dat v(out) v(vdd)"
-}
+set step_control [list "save v(inp) v(out) v(vmid) v(vdd)" {*}[fine_windows 0.1n 1.2u {49n 250n 599n 800n}] \
+    "linearize v(out) v(vdd)" "wrdata step.dat v(out) v(vdd)"]
 
 proc step {name core} {
     global step_sources step_control
@@ -143,7 +158,8 @@ set closed_control {
     "alterparam amplitude = $&source_peak"
     reset
     "save v(inp) v(out)"
-    "tran 0.5n 3u 0 0.5n"
+}
+lappend closed_control {*}[fine_windows 0.5n 3u {0 2.1u}] {*}{
     "meas tran out_pp pp v(out) from=1.3u to=2.1u"
     "meas tran inp_pp pp v(inp) from=1.3u to=2.1u"
     "let echo_gain = 20 * log10(out_pp / inp_pp)"
