@@ -119,6 +119,8 @@ set step_sources [concat $settled {
     "rstep step_source step_couple 50"
     "cstep step_couple inp 10n"
 }]
+# the fine step covers each edge (51 and 601 ns) and the 200 ns after it; in between OUT rests
+# at a rail. linearize still samples core and model alike on the 0.1 ns grid from 0 to 1.2 us
 set step_control [list "save v(inp) v(out) v(vmid) v(vdd)" {*}[fine_windows 0.1n 1.2u {49n 250n 599n 800n}] \
     "linearize v(out) v(vdd)" "wrdata step.dat v(out) v(vdd)"]
 
@@ -159,6 +161,8 @@ set closed_control {
     reset
     "save v(inp) v(out)"
 }
+# the burst's lead-in keeps the fine step, because a coarse one moved both peak-to-peak readings
+# by 0.7 %; nothing is read after 2.1 us
 lappend closed_control {*}[fine_windows 0.5n 3u {0 2.1u}] {*}{
     "meas tran out_pp pp v(out) from=1.3u to=2.1u"
     "meas tran inp_pp pp v(inp) from=1.3u to=2.1u"
