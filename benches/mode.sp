@@ -25,11 +25,40 @@ save v(inp) v(out) v(xdut.vmid) v(test_in) v(test_en)
 op
 source run.check.sp
 
-* the truncation error alone sets the step until PWR_OK rises, then 2n at most
+* The truncation error alone sets the step until PWR_OK rises and in the quiet spans between
+* the reads. Through WAKE's fall, each TEST_EN edge and its tie, and the step's read, the step
+* is 4n at most. The span from PWR_OK's edge to the entry's tie stays fine, because a truncation
+* step there stopped with "timestep too small" at ss_cold.
 set nostepsizelimit
 stop when time > 10u
-tran 2n 17.5u
+tran 4n 17.5u
+
+* wake and entry
 unset nostepsizelimit
+delete all
+stop when time > 12.6u
+resume
+set nostepsizelimit
+delete all
+stop when time > 12.95u
+resume
+
+* step and its read
+unset nostepsizelimit
+delete all
+stop when time > 13.2u
+resume
+set nostepsizelimit
+delete all
+stop when time > 14.99u
+resume
+
+* exit edge and tie
+unset nostepsizelimit
+delete all
+stop when time > 15.7u
+resume
+set nostepsizelimit
 delete all
 resume
 let offset = v(out) - v(xdut.vmid)
