@@ -23,7 +23,18 @@ save v(inp) v(out) v(test_in) v(xdut.vmid)
 set wr_singlescale
 op
 source run.check.sp
-tran 0.5n 300n 0 0.5n
+
+* the truncation error alone sets the step before the edge and after the read, 1n at most between
+set nostepsizelimit
+stop when time > 99n
+tran 1n 300n
+unset nostepsizelimit
+delete all
+stop when time > 255n
+resume
+set nostepsizelimit
+delete all
+resume
 wrdata step_test.dat v(test_in) v(out)
 
 * TEST_IN to OUT with TEST_EN low, over the band
