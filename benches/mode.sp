@@ -25,40 +25,12 @@ save v(inp) v(out) v(xdut.vmid) v(test_in) v(test_en)
 op
 source run.check.sp
 
-* The truncation error alone sets the step until PWR_OK rises and in the quiet spans between
-* the reads. Through WAKE's fall, each TEST_EN edge and its tie, and the step's read, the step
-* is 4n at most. The span from PWR_OK's edge to the entry's tie stays fine, because a truncation
-* step there stopped with "timestep too small" at ss_cold.
+* the truncation error alone sets the step until PWR_OK rises, then 4n at most; more pauses
+* between the read windows saved little, and ngspice fails the first points after some resumes
 set nostepsizelimit
 stop when time > 10u
 tran 4n 17.5u
-
-* wake and entry
 unset nostepsizelimit
-delete all
-stop when time > 12.6u
-resume
-set nostepsizelimit
-delete all
-stop when time > 12.95u
-resume
-
-* step and its read
-unset nostepsizelimit
-delete all
-stop when time > 13.2u
-resume
-set nostepsizelimit
-delete all
-stop when time > 14.99u
-resume
-
-* exit edge and tie
-unset nostepsizelimit
-delete all
-stop when time > 15.7u
-resume
-set nostepsizelimit
 delete all
 resume
 let offset = v(out) - v(xdut.vmid)

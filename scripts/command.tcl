@@ -58,6 +58,22 @@ xwake vdd 0 rdy pwr_ok inp inn out vmid wake test_en wake} $parts
 }
 
 proc simulate {name text} {
+    set log [run_deck $name $text]
+    if {[regexp -nocase {timestep too small} $log] && [single_step $text] ne $text} {
+        # ngspice 45 fails the first points after a resume at some pause times, so a split run
+        # that stopped there is made again at one step from end to end
+        puts "$name: the split run stopped after its resume, run again at one step"
+        set log [run_deck $name.single [single_step $text]]
+    }
+    foreach pattern {{^\s*error} {timestep too small} {simulation\(s\) aborted} {could not find}} {
+        if {[regexp -nocase -line -- $pattern $log line]} {
+            error "ngspice $name: $line"
+        }
+    }
+    return $log
+}
+
+proc run_deck {name text} {
     set deck [file join $::env(SIGNOFF_DIR) $name.sp]
     set log [file join $::env(SIGNOFF_DIR) $name.log]
     set channel [open $deck w]
@@ -70,13 +86,32 @@ proc simulate {name text} {
     if {$failed} {
         error "ngspice $name failed: $message"
     }
-    set text [measure::read_file $log]
-    foreach pattern {{^\s*error} {timestep too small} {simulation\(s\) aborted} {could not find}} {
-        if {[regexp -nocase -line -- $pattern $text line]} {
-            error "ngspice $name: $line"
+    return [measure::read_file $log]
+}
+
+# a deck's split transient (fine_after) as one transient at its fine step
+proc single_step {text} {
+    set lines {}
+    set split 0
+    foreach line [split $text \n] {
+        if {$line in {"set nostepsizelimit" "unset nostepsizelimit" "delete all" resume}
+                || [string match "stop when time > *" $line]} {
+            set split 1
+            continue
         }
+        lappend lines $line
     }
-    return $text
+    if {!$split} {
+        return $text
+    }
+    set single {}
+    foreach line $lines {
+        if {[regexp {^tran (\S+) (\S+)( (\S+))?$} $line -> step stop - start]} {
+            set line [format "tran %s %s %s %s" $step $stop [expr {$start eq "" ? 0 : $start}] $step]
+        }
+        lappend single $line
+    }
+    return [join $single \n]
 }
 
 # the core as signoff gives it, the rest of the macro from the project's netlists

@@ -75,7 +75,7 @@ proc printed {log name count} {
 # currents at full supply, then a transient; returns the settling of the slowest branch after start,
 # the offsets at read_at, OUT's ringing up to 1 us past start, the waveforms of the supply and HOLD,
 # and the macro's supply current over the last microsecond
-proc settle {name sources tran_line start read_at stop} {
+proc settle {name sources tran_lines start read_at stop} {
     global devices
     lassign [branch_lets] lets names
     # device vectors saved before the check's script would stay frozen in the transient
@@ -85,7 +85,7 @@ proc settle {name sources tran_line start read_at stop} {
     foreach branch $names {
         lappend control "echo final $branch \$&$branch"
     }
-    lappend control $tran_line {*}$lets
+    lappend control {*}$tran_lines {*}$lets
     lappend control "let inp_error = abs(v(inp) - v(vmid))" "let out_error = abs(v(out) - v(vmid))"
     lappend control "meas tran inp_offset find inp_error at=$read_at" "meas tran out_offset find out_error at=$read_at"
     lappend control "echo offsets \$&inp_offset \$&out_offset"
@@ -149,8 +149,8 @@ proc settle {name sources tran_line start read_at stop} {
 }
 
 # a transient from zero that is read only for the macro's supply current over its last microsecond
-proc supply_run {name sources tran_line stop} {
-    set control [list "save i(vsource)" $tran_line]
+proc supply_run {name sources tran_lines stop} {
+    set control [list "save i(vsource)" {*}$tran_lines]
     lappend control "meas tran supply_current avg i(vsource) from=[expr {$stop - 1e-6}] to=$stop"
     lappend control "echo supply \$&supply_current"
     set log [simulate $name [deck "startup $name" $sources $control]]
@@ -165,14 +165,16 @@ if {[catch {
     set tramp_text [env_value SIGNOFF_TRAMP 10u]
     set tramp [seconds $tramp_text]
 
-    # 20 ns at most, so that a ring of up to 13 MHz shows at any ramp
+    # 20 ns at most from VDD = 1.0 V on, so that a ring of up to 13 MHz shows at any ramp;
+    # below it every device is off and the truncation error alone sets the step
     set step [expr {min(20e-9, max(5e-9, $tramp / 4000.0))}]
+    set fine_from [expr {$tramp * 1.0 / $vdd}]
 
     # supply ramp, PWR_OK once the ramp ends
     set stop [expr {$tramp + 10e-6}]
     set sources [concat [supply "0 0 $tramp $vdd"] [reference "{iref}" "0 0 $tramp {iref}"] \
         [power_ok "0 0 $tramp 0 [expr {$tramp + 5e-9}] $vdd"]]
-    set ramp [settle ramp $sources "tran $step $stop 0 $step" $tramp [expr {$tramp + 5e-6}] $stop]
+    set ramp [settle ramp $sources [fine_after $fine_from $step $stop] $tramp [expr {$tramp + 5e-6}] $stop]
     puts "ramp $tramp_text, slowest [dict get $ramp slowest]"
     puts [format "settle_us = %.3f" [expr {[dict get $ramp settle] * 1e6}]]
     puts [format "ramp_offset_mv = %.2f" [dict get $ramp offset]]
@@ -190,13 +192,14 @@ if {[catch {
     }
 
     # the run at the default ramp alone carries the dips, HOLD's levels and the IREF cases;
-    # the rows held at tramp=10u read only its ramp
-    if {![info exists ::env(SIGNOFF_TRAMP)] || $::env(SIGNOFF_TRAMP) eq ""} {
+    # the rows held at tramp=10u read only its ramp, and the argument ramp leaves them out
+    set default_ramp [expr {![info exists ::env(SIGNOFF_TRAMP)] || $::env(SIGNOFF_TRAMP) eq ""}]
+    if {$default_ramp && $argv ne "ramp"} {
         # dip to 1.0 V for 5 us from the settled macro; the supervisor drops PWR_OK meanwhile
         set low 1.0
         set sources [concat [supply "0 $vdd 2u $vdd 2.2u $low 7.2u $low 8.2u $vdd"] [reference "{iref}" "0 {iref} 1 {iref}"] \
             [power_ok "0 $vdd 2.1u $vdd 2.105u 0 8.2u 0 8.205u $vdd"]]
-        set dip [settle dip $sources "tran 5n 20u 0 5n" 8.2e-6 13.2e-6 20e-6]
+        set dip [settle dip $sources [list "tran 5n 20u 0 5n"] 8.2e-6 13.2e-6 20e-6]
         puts "dip, slowest [dict get $dip slowest]"
         puts [format "dip_settle_us = %.3f" [expr {[dict get $dip settle] * 1e6}]]
         puts [format "dip_offset_mv = %.2f" [dict get $dip offset]]
@@ -205,7 +208,7 @@ if {[catch {
         set low [expr {$vdd - 0.3}]
         set sources [concat [supply "0 $vdd 2u $vdd 2.2u $low 7.2u $low 8.2u $vdd"] [reference "{iref}" "0 {iref} 1 {iref}"] \
             [power_ok "0 $vdd 1 $vdd"]]
-        set droop [settle droop $sources "tran 5n 20u 0 5n" 8.2e-6 13.2e-6 20e-6]
+        set droop [settle droop $sources [list "tran 5n 20u 0 5n"] 8.2e-6 13.2e-6 20e-6]
         puts [format "droop_out_mv = %.2f" [dict get $droop out_offset]]
         puts [format "droop_inp_mv = %.2f" [dict get $droop inp_offset]]
 
@@ -216,7 +219,7 @@ if {[catch {
         set warning [expr {$fall_end * ($vdd - 2.7) / ($vdd - $low)}]
         set sources [concat [supply "0 $vdd 60u $low 70u $low 130u $vdd"] [reference "{iref}" "0 {iref} 1 {iref}"] \
             [power_ok "0 $vdd $warning $vdd [expr {$warning + 5e-9}] 0 135u 0 135.005u $vdd"]]
-        set levels [settle levels $sources "tran 20n 140u 0 20n" 130e-6 135e-6 140e-6]
+        set levels [settle levels $sources [list "tran 20n 140u 0 20n"] 130e-6 135e-6 140e-6]
         set fall_times {}
         set fall_out {}
         foreach t [dict get $levels times] value [dict get $levels out] {
@@ -241,7 +244,8 @@ if {[catch {
         set sources [concat [supply "0 0 $tramp $vdd"] [reference 0 "0 0 1 0"] \
             [power_ok "0 0 $tramp 0 [expr {$tramp + 5e-9}] $vdd"]]
         set open_stop [expr {$tramp + 30e-6}]
-        set open_current [supply_run open $sources "tran 20n $open_stop 0 20n" $open_stop]
+        # only the last microsecond is read
+        set open_current [supply_run open $sources [fine_after [expr {$open_stop - 2e-6}] 20e-9 $open_stop] $open_stop]
         set operating [dict get $ramp current]
         puts [format "operating_ma = %.3f" [expr {$operating * 1e3}]]
         puts [format "iref_open_ma = %.3f" [expr {$open_current * 1e3}]]
@@ -252,7 +256,7 @@ if {[catch {
         set late_stop [expr {$arrival + 20e-6}]
         set sources [concat [supply "0 0 $tramp $vdd"] [reference "{iref}" "0 0 $arrival 0 [expr {$arrival + 100e-9}] {iref}"] \
             [power_ok "0 0 $tramp 0 [expr {$tramp + 5e-9}] $vdd"]]
-        set late [settle late $sources "tran 5n $late_stop 0 5n" $arrival [expr {$arrival + 5e-6}] $late_stop]
+        set late [settle late $sources [fine_after [expr {$arrival - 1e-6}] 5e-9 $late_stop] $arrival [expr {$arrival + 5e-6}] $late_stop]
         puts "late IREF, slowest [dict get $late slowest]"
         puts [format "late_settle_us = %.3f" [expr {[dict get $late settle] * 1e6}]]
         puts [format "late_out_mv = %.2f" [dict get $late out_offset]]
