@@ -361,6 +361,52 @@ proc soa::analysis_seconds {log} {
 
 # sequences
 
+# one transient at step inside each window {from to} and at a step that only the truncation error
+# limits between them; ngspice takes its largest step from the tran line again on each resume once
+# nostepsizelimit is unset
+proc soa::windows {step stop windows} {
+    if {![llength $windows]} {
+        error "no window"
+    }
+    set end [seconds $stop]
+    set switches {}
+    set last 0.0
+    foreach window $windows {
+        lassign $window from to
+        if {$from < $last || $to <= $from || $to > $end + 1e-12} {
+            error "window $from to $to overlaps, is reversed or ends after $stop"
+        }
+        lappend switches $from $to
+        set last $to
+    }
+    set fine 1
+    if {[lindex $switches 0] == 0} {
+        set switches [lrange $switches 1 end]
+    } else {
+        set fine 0
+    }
+    if {[lindex $switches end] >= $end - 1e-12} {
+        set switches [lrange $switches 0 end-1]
+    }
+    set lines {}
+    if {!$fine} {
+        lappend lines "set nostepsizelimit"
+    }
+    if {[llength $switches]} {
+        lappend lines [format "stop when time > %.6g" [lindex $switches 0]]
+    }
+    lappend lines "tran $step $stop"
+    foreach switch $switches next [lrange $switches 1 end] {
+        set fine [expr {!$fine}]
+        lappend lines [expr {$fine ? "unset nostepsizelimit" : "set nostepsizelimit"}] "delete all"
+        if {$next ne ""} {
+            lappend lines [format "stop when time > %.6g" $next]
+        }
+        lappend lines resume
+    }
+    return $lines
+}
+
 # TEST_EN as PWL points: low from 0, toggling at each time with a 5 ns edge
 proc soa::enable_pulses {vdd times} {
     set points {0 0}
@@ -403,7 +449,11 @@ proc soa::sequence {name vdd} {
                 "rpwrok pwrok_source pwr_ok 1k" \
                 "vdrive drive 0 dc 0"]
             set before {}
-            set tran "tran 5n [format %.3g [expr {$ok + 5e-6}]] 0 5n"
+            # the fine step from just before PWR_OK and each supply edge until WAKE and the supply
+            # have settled
+            set tran [windows 5n [format %.3g [expr {$ok + 5e-6}]] [list {9.5e-6 13e-6} \
+                [list [expr {$start - 0.5e-6}] [expr {$bottom + 1.5e-6}]] \
+                [list [expr {$rise - 0.5e-6}] [expr {$ok + 3e-6}]]]]
         }
         mode {
             # the tester's sequence with INP on the wafer pad, then glitches on TEST_EN: low for 0.1 and
@@ -421,8 +471,9 @@ proc soa::sequence {name vdd} {
                 "rtestin testin_source test_in 50" \
                 "cload out 0 5p"] \n]
             set before {}
-            # the power-up sequence's largest step; with 2 ns every measure at ff_cold agreed within 2.1 mV
-            set tran "tran 1n 20u 0 5n"
+            # the power-up sequence's largest step from just before PWR_OK; with 2 ns every measure at
+            # ff_cold agreed within 2.1 mV
+            set tran [windows 5n 20u {{9.5e-6 20e-6}}]
         }
         overload {
             # 12 cycles at 10 times full scale from 100 ns, a full-scale echo from 5.5 us
@@ -438,7 +489,9 @@ proc soa::sequence {name vdd} {
                 "vecho_end echo_end 0 dc 0 sin(0 {-amplitude} 5e6 7.9u)"]
             set before [list op [opstart::check soa_overload.sp] \
                 "ac lin 1 5e6 5e6" "let source_peak = 0.9 / mag(v(out))" {alterparam amplitude = $&source_peak} reset]
-            set tran "tran 0.5n 9u 0 0.5n"
+            # the fine step through the burst and OUT's last swings to the rails, where every peak of
+            # this sequence lies
+            set tran [windows 0.5n 9u {{0 3e-6}}]
         }
         default {
             error "no sequence $name"
@@ -457,7 +510,7 @@ proc soa::run {name vdd subckts} {
     if {[llength $before]} {
         lappend control {*}[opstart::control soa_$name.sp] [saves {vmid inp out} vdd] {*}$before
     }
-    lappend control [saves $nodes vdd] $tran {*}[measures $pairs $nodes vdd]
+    lappend control [saves $nodes vdd] {*}$tran {*}[measures $pairs $nodes vdd]
     set log [simulate soa_$name [deck "soa $name: terminal voltages and node excursions" $sources $control $core $parts]]
     if {[llength $before]} {
         measure::opcheck $log

@@ -149,6 +149,55 @@ test enable-pulses-garbled {a time that is not a number fails} -body {
     soa::enable_pulses 3.3 {1u 2x}
 } -returnCodes error -result {not a time: 2x}
 
+# step windows
+
+test windows-inside {a window inside the run starts free and switches twice} -body {
+    soa::windows 5n 20u {{9.5e-6 13e-6}}
+} -result {{set nostepsizelimit} {stop when time > 9.5e-06} {tran 5n 20u} {unset nostepsizelimit} {delete all} {stop when time > 1.3e-05} resume {set nostepsizelimit} {delete all} resume}
+
+test windows-ends {windows from the start and to the end need no stop there} -body {
+    list [soa::windows 0.5n 9u {{0 2.5e-6}}] [soa::windows 5n 20u {{9.5e-6 20e-6}}] [soa::windows 1n 3u {{0 3e-6}}]
+} -result {{{stop when time > 2.5e-06} {tran 0.5n 9u} {set nostepsizelimit} {delete all} resume} {{set nostepsizelimit} {stop when time > 9.5e-06} {tran 5n 20u} {unset nostepsizelimit} {delete all} resume} {{tran 1n 3u}}}
+
+test windows-overlap {windows that overlap fail} -body {
+    soa::windows 1n 9u {{1e-6 3e-6} {2e-6 4e-6}}
+} -returnCodes error -result {window 2e-6 to 4e-6 overlaps, is reversed or ends after 9u}
+
+test windows-past-end {a window past the run fails} -body {
+    soa::windows 1n 9u {{1e-6 10e-6}}
+} -returnCodes error -result {window 1e-6 to 10e-6 overlaps, is reversed or ends after 9u}
+
+test windows-none {no window fails} -body {
+    soa::windows 1n 9u {}
+} -returnCodes error -result {no window}
+
+test windows-ngspice {ngspice holds the fine step inside the window only} -body {
+    set lines [split [string trim [devices::read_text [file join $cases soa_waveforms.cir]]] \n]
+    set folder [makeDirectory soa_windows]
+    lappend lines .control "set num_threads=1" {*}[soa::windows 10n 3u {{1e-6 2e-6}}] \
+        "wrdata [file join $folder steps.txt] v(a)" .endc .end
+    set channel [open [file join $folder windows.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    exec ngspice -b [file join $folder windows.sp] -o [file join $folder windows.log] 2>@1
+    set inside 0.0
+    set outside 0.0
+    set last {}
+    foreach line [split [string trim [devices::read_text [file join $folder steps.txt]]] \n] {
+        set time [lindex $line 0]
+        if {$last ne ""} {
+            set step [expr {$time - $last}]
+            if {$last >= 1.1e-6 && $time <= 1.9e-6} {
+                set inside [expr {max($inside, $step)}]
+            } elseif {$time <= 0.9e-6 || $last >= 2.1e-6} {
+                set outside [expr {max($outside, $step)}]
+            }
+        }
+        set last $time
+    }
+    list [expr {$inside <= 10.001e-9}] [expr {$outside > 20e-9}]
+} -result {1 1}
+
 # garbled or missing results
 
 test results-garbled {a measure that is not a number fails} -body {
