@@ -28,7 +28,30 @@ let source_peak = 0.9 / mag(v(out))
 alterparam amplitude = $&source_peak
 reset
 
-tran 0.5n 9u 0 0.5n
+* 1 ns through the recovery and the echo's read period, elsewhere a step that only the truncation
+* error limits; left free from the start, the run stopped with timestep too small before the burst
+stop when time > 0.15u
+tran 1n 9u
+set nostepsizelimit
+delete all
+stop when time > 2.4u
+resume
+unset nostepsizelimit
+delete all
+stop when time > 4u
+resume
+set nostepsizelimit
+delete all
+stop when time > 6.6u
+resume
+unset nostepsizelimit
+delete all
+stop when time > 7.6u
+resume
+set nostepsizelimit
+delete all
+resume
+
 let offset = abs(v(out) - v(xdut.vmid))
 meas tran settled when offset=0.02 fall=last from=2.5u to=5.5u
 let recovery_us = (settled - 2.5e-6) * 1e6
