@@ -36,13 +36,9 @@ alterparam amplitude = $&source_peak
 reset
 save v(inp) v(out) v(xdut.vmid) v(test_in) v(test_en) v(vdd)
 
-* the truncation error alone sets the step until PWR_OK rises, then 2n at most
-set nostepsizelimit
-stop when time > 10u
-tran 2n 21u
-unset nostepsizelimit
-delete all
-resume
+* one step from end to end: split runs paused before or at PWR_OK's edge stopped with
+* "timestep too small" in some mismatch samples
+tran 2n 21u 0 2n
 meas tran out_pp pp v(out) from=19.2u to=20u
 meas tran inp_pp pp v(inp) from=19.2u to=20u
 let gain_db = 20 * log10(out_pp / inp_pp)

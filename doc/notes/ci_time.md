@@ -9,4 +9,4 @@ Every transient ran at one largest step from end to end, because ngspice's tran 
 ## Fix
 One transient is run in two parts without a second deck: with nostepsizelimit set and no tmax, the largest step is (tstop - tstart)/50, so the truncation error alone sets the step; `stop when time > T` pauses the run, nostepsizelimit is unset, the stop is deleted, and `resume` makes ngspice initialise the transient again, which now takes tstep as its largest step. The split is placed where nothing is read yet: at PWR_OK's edge in mode, testecho, powerup and power, and at the start of the read periods in thd, openloop, margin and the model bench's distortion run. On the mode run at tt the figures agree with the 2 ns run to the fourth digit (step error 0.00696 %, entry 1.031 mV, exit 0.172 mV) with 4,599 time points and 13,220 iterations in place of 24,204. At the pause ngspice prints "doAnalyses: Too many iterations without convergence" in the macro's decks (a small RC test does not print it); the run resumes from the paused point and no figure moves, so the line is not a failure. The two configurations now run side by side, and .ci/run prints each bench's analysis seconds against its budget in .ci/budgets, with the wall and CPU time of the whole run.
 
-The same split at VDD = 1.0 V on the 1 ms ramps (ramp bench and startup bench) passed at tt but stopped with "timestep too small" on the first point after the resume at ff_cold (ramp bench) and ss_cold (startup bench), where the steps before the pause had grown to about 20 us; a breakpoint placed at the pause and other pause levels (0.8 to 1.5 V) failed the same way. Those ramps therefore keep one step from end to end (doc/notes/startup_join.md).
+A resume does not always go on from the paused point: ngspice 45 stops some runs with "timestep too small" at the first points after it, depending on the pause and the sample (doc/notes/startup_join.md). The command benches therefore run a failed split again at one step, and the deck benches keep a split only where every corner and sample of a full run ran through; testecho went back to one step (doc/notes/sequence_windows.md).
