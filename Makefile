@@ -108,10 +108,11 @@ characterise: netlist layout extract model
 tcltest:
 	tclsh tests/all.tcl
 
-# the configurations run side by side, the core's on one core and the macro's on the rest, because the
-# core's runs end within minutes; each log is printed whole once both have ended
+# the configurations run side by side, the core's on one core and the macro's on every core, because the
+# core's runs end within minutes and a machine may have only two cores; each log is printed whole once
+# both have ended
 CORES := $(shell nproc)
-MACRO_CORES := $(shell echo $$(( $(CORES) - 1 > 0 ? $(CORES) - 1 : 1 )))
+MACRO_CORES := $(CORES)
 OTHER_CORES := $(shell echo $$(( $(CORES) - $(MACRO_CORES) > 0 ? $(CORES) - $(MACRO_CORES) : 1 )))
 
 signoff: netlist layout extract model

@@ -11,7 +11,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro, its pi
 Every figure below comes from `signoff run signoff/cowrie_echo.toml` as called by `make test` on this tree, unless it names another run. lna_core is the extracted layout and fbnet, testsw, vmid and wake are schematics with estimated wire loads. The extraction carries Magic's wiring capacitance, each n-well's junction capacitance from its drawn area and perimeter (scripts/wells.tcl), each poly resistor's body capacitance shared between its ends (scripts/bodies.tcl), and parallel fingers merged into one device of ng fingers (scripts/merge_fingers.tcl).
 The specification's corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C), with IREF at 20, 18, 18 and 22 uA.
 
-The table gives the sign-off run that `.ci/run` made on a clean clone of commit b68c951 (lna_core extracted, the other cells schematics). That run ended SIGNOFF FAIL: one mismatch sample (ss_cold, sample 8) of teststep, mode and testecho read an output-stage current of 31.5 IREF, on the edge of the operating-point check's band, so those rows are not in the table; the band was then widened to -15 % and the 12 teststep samples at ss_cold were run again (see the CI time section). The two halved-tail fault entries are open in signoff/pending.
+The table gives the sign-off run that `.ci/run` made on a clean clone of commit 815d47b (lna_core extracted, the other cells schematics); its whole result and time are in the CI time section. The two halved-tail fault entries are open in signoff/pending.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -32,6 +32,9 @@ The table gives the sign-off run that `.ci/run` made on a clean clone of commit 
 | IREF open, supply current per operating current | at most 1 (own row) | 0.27 | 0.24 | 0.27 | 0.29 |
 | least saturation margin (mV), Iq per IREF | at least 100, 31.5 to 42 | 140, 36.0 | 118, 33.8 | 117, 33.5 | 159, 38.3 |
 | PSRR referred to INP at 1 kHz, 100 kHz, 1 MHz, 5 MHz (dB) | at least 12, 30, 30, 30 | 28.6, 64.2, 51.4, 37.5 | 30.0, 63.8, 48.7, 34.7 | 32.4, 64.3, 50.2, 36.3 | 26.0, 63.7, 53.5, 39.7 |
+| test step error, wafer pad, 12 samples (%) | -5 to 5 | 0.51 to 0.58 | 0.74 to 0.82 | 0.80 to 0.87 | 0.13 to 0.21 |
+| tester's sequence, 12 samples: step error (%), entry and exit offsets (mV) | -5 to 5, at most 20, at most 20 (own rows) | 0.02 to 0.14, 3.47, 2.70 | 0.11 to 0.22, 4.27, 3.02 | 0.21 to 0.31, 5.04, 2.47 | -0.21 to -0.08, 2.97, 3.82 |
+| echo after the sequence, 12 samples: gain (dB), headroom (V) | 14.5 to 15.5, at least 0.2 (own rows) | 15.09, 0.73 | 15.06 to 15.07, 0.58 | 15.06 to 15.07, 0.58 | 15.11, 0.88 |
 | overload recovery (us), echo 3 us later (dB) | at most 2, 14.5 to 15.5 | 0.93, 15.09 | 0.93, 15.07 | 0.93, 15.07 | 1.01, 15.11 |
 | soa: terminal (V), excursion (V) | at most 3.8, at most 0.5 | 3.40, 0.22 | 3.12, 0.22 | 3.09, 0.38 | 3.70, 0.16 |
 | model gain error (dB), fitted noise floor (nV/rtHz) | -0.3 to 0.3, at most 4.17 | 0.009, 3.10 | 0.021, 3.79 | 0.010, 3.00 | 0.006, 2.76 |
