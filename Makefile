@@ -141,6 +141,7 @@ THD_TABLE := build/longrun/thd.csv
 # the commit that make test and make longrun ran on, which the datasheet names
 RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
 
+# the finger-by-finger netlist has no trusted operating point at ff_cold (doc/notes/fingers_operating_point.md)
 # --samples 0 runs teststep without its mismatch samples, so that every plot shows the nominal design;
 # the tables come from the last make signoff, which must have run on the same tree
 .PHONY: datasheet
@@ -156,6 +157,6 @@ datasheet: $(NETLISTS) $(EXTRACTED) $(FINGERS) $(MODEL) doc/lna_core.png
 	signoff sim signoff/cowrie_echo.toml powerup --corner tt --out build/datasheet/powerup -j 4
 	signoff sim signoff/cowrie_echo.toml ac --corner $(DATASHEET_CORNERS) --samples 12 --out build/datasheet/offset -j 4
 	signoff sim signoff/cowrie_echo.toml toggle --corner tt --out build/datasheet/toggle -j 1
-	signoff sim signoff/cowrie_echo.toml noise -D form=fingers --corner $(DATASHEET_CORNERS) --out build/datasheet/fingers -j 4
+	signoff sim signoff/cowrie_echo.toml noise -D form=fingers --corner tt,ss_hot,ss_cold --out build/datasheet/fingers -j 4
 	tclsh scripts/plots.tcl build/datasheet $(THD_TABLE) doc/plots
 	tclsh scripts/datasheet.tcl doc/datasheet.in doc/datasheet.md $(RUN_COMMIT)

@@ -251,9 +251,9 @@ The last two columns name the bench or test that covers each case and what its r
    * - 39
      - A clean clone's .ci/run took 49 min wall and 224 CPU-min on 8 cores, five times the step before. mode and testecho took about 1,950 s of analysis each, startup 1,291 s with its 1 ms ramp at a 20 ns step, model 905 s, and the HOLD-defeated fault reran the 1 ms ramps at 174 to 224 s each.
      - blocks the next steps
-     - One transient runs in two parts: the truncation error alone sets the step where nothing is read (before PWR_OK in mode, testecho, powerup and power, the settling periods of thd, openloop, margin and the model's distortion run), then the fine step. The same split below VDD = 1.0 V on the 1 ms ramps failed at ff_cold and ss_cold and is not kept. The two configurations run side by side, and .ci/run prints each bench's seconds against .ci/budgets with the wall and CPU time.
+     - One transient runs in parts: the truncation error alone sets the step where nothing is read (before PWR_OK in mode, powerup and power, below VDD = 1.0 V on the startup bench's ramps, between the read windows of teststep, soa, overload and the model bench, the settling periods of thd, openloop and margin), then the fine step; mode runs at 4 ns after PWR_OK. A resumed run that ngspice stops with "timestep too small" is run again at one step in the command benches; testecho and the ramp bench, decks whose splits failed in some runs, keep one step. lna_core's startup bench runs its ramp alone. The two configurations run side by side, and .ci/run prints each bench's seconds against .ci/budgets with the wall and CPU time.
      - .ci/run on a clean clone
-     - Run on a clean clone of b68c951: 69 min 35 s wall and 233 CPU-min on 8 cores, with crossing and long runs niced beside it, against 49 min and 224 CPU-min before. The aims (20 min, 100 CPU-min) and the 30 min bar are missed: the 1 ms ramps of startup and of the HOLD-defeated fault still run at 20 ns from end to end (2,389 s for the fault), because their split failed (case 46). Listed in the README with each bench's seconds.
+     - Run on a clean clone of 815d47b: 45 min 45 s wall and 152 CPU-min on 8 cores, against 69 min 35 s and 233 CPU-min for b68c951 and 53 min and 191 CPU-min for the landing run of e5e162c; analysis seconds 8,011 against 10,162. The aims (20 min, 100 CPU-min) and the 30 min bar are missed: signoff runs the faults after the rows and each fault's reruns one after another, and the HOLD-defeated fault's four 1 ms ramps ring for about 0.1 ms at 1 to 5 ns steps, 310 to 450 s each, so that fault alone takes about 29 min after 16 min of rows. Listed in the README with each bench's seconds.
    * - 40
      - At the crossing ff_hot_wcs no bench found its operating point, nor fs_hot's margin deck and sample 10 of teststep at sf_cold. gmin stepping folds at VMID's 7 MOhm half, and source stepping meets HOLD's hysteresis.
      - blocks sign-off at a legal operating point
@@ -287,15 +287,15 @@ The last two columns name the bench or test that covers each case and what its r
    * - 45
      - Starting mode, testecho and the other sequences from the settled operating point would empty their rows, which exist for what the power-up leaves behind.
      - blocks the budget's honesty
-     - mode, testecho, powerup, ramp, startup and soa keep their supply ramp and TEST_EN's edge 1 to 2 us after WAKE falls; only the step before PWR_OK, where nothing is read, is coarse.
+     - mode, testecho, powerup, ramp, startup and soa keep their supply ramp and TEST_EN's edge 1 to 2 us after WAKE falls; only the step before PWR_OK, where nothing is read, is coarse, and testecho runs at one step from end to end.
      - mode and testecho, 12 samples at four corners
-     - Run. On the mode run at tt the split gives step error 0.00696 %, entry 1.031 mV and exit 0.172 mV, equal to the 2 ns run to the fourth digit, with 13,220 iterations against 24,204.
+     - Run. On the mode run at tt the split gives step error 0.00696 %, entry 1.031 mV and exit 0.172 mV, equal to the 2 ns run to the fourth digit, with 13,220 iterations against 24,204. At 4 ns after PWR_OK the 48 mode runs moved by at most 0.002 % in step error and 0.018 mV in the offsets against the 2 ns run (signoff sim, extracted core). testecho's split at PWR_OK stopped with "timestep too small" in sample 11 at ff_cold in both sign-off runs of b68c951 and e5e162c, and pauses at 9.9 and 9.99 us failed in 19 and 4 of its 48 runs, so it runs at 2 ns throughout; its 48 runs then all passed (15.06 to 15.11 dB).
    * - 46
      - Aiming the HOLD-defeated fault at the 10 us ramp alone would leave ramp_ripple at 1 ms without a fault while its step changes.
      - costs coverage
-     - The fault stays on both ramps. A coarse step below VDD = 1.0 V was tried twice (two decks joined by their node voltages, and one transient stopped and resumed with a finer step) and dropped, because the fault's ringing run found no point at the join and the resumed run failed at ss_cold; the 1 ms ramp keeps its 20 ns step from end to end.
+     - The fault stays on both ramps. A coarse step below VDD = 1.0 V was tried as two decks joined by their node voltages (dropped: the fault's ringing run found no point at the join) and as one transient paused and resumed with a finer step, which is kept with a fallback: where ngspice stops the resumed run with "timestep too small", the bench runs the ramp again at 20 ns from end to end.
      - fault hold_defeated at 10 us and 1 ms, every corner
-     - Run. With the resumed run at tt the fault read 328.9 mV at 1 ms (ring from VDD = 0.9 to 1.65 V) and the working design 0 mV with release 2.091 V; the faults check of the sign-off run holds the row at every corner.
+     - Run. With the resumed run at tt the fault read 328.9 mV at 1 ms (ring from VDD = 0.9 to 1.65 V) and the working design 0 mV with release 2.091 V. In the clean-clone run of 815d47b the faults check failed ramp_ripple in all eight runs, 297.8 to 431.8 mV (1 ms runs of 400 to 450 s at tt, ss_hot and ss_cold; at ff_cold the resumed run failed and the fallback took 310 s).
    * - 47
      - A seeded operating point lands on the solver's branch, and with WAKE high INP, OUT, INN and T all sit at VMID, so INP and OUT within 20 mV of VMID pass a dead amplifier.
      - blocks truth of every figure

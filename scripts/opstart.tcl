@@ -238,7 +238,31 @@ proc opstart::seed {deck} {
 
 # nodesets of every node from the op with INP held at VDD/2
 proc opstart::held {circuit folder stem} {
-    write $stem.force.sp [list {*}$circuit "vopstart_force inp 0 dc {vdd/2}" .control \
+    set log [held_run $circuit $folder $stem {}]
+    if {[catch {measure::converged $log}]} {
+        # the finger-by-finger netlist folds in every homotopy at some corners; with more Newton
+        # iterations ngspice then reaches the held point by its transient op, which serves as a
+        # seed alone, because the deck's own op must still converge by Newton and pass the check
+        set log [held_run $circuit $folder $stem {".option itl1=500"}]
+        if {![regexp -line {^\s*Note: Transient op finished successfully} $log]} {
+            measure::converged $log
+        }
+    }
+
+    set nodesets {}
+    foreach line [split [measure::read_file $stem.force.ic] \n] {
+        if {[regexp {^\.ic\s+(v\(\S+\))\s*=\s*(\S+)$} $line -> node value]} {
+            lappend nodesets ".nodeset $node = [measure::number $value "held $node"]"
+        }
+    }
+    if {[llength $nodesets] < 10} {
+        error "held operating point gave [llength $nodesets] nodes"
+    }
+    return $nodesets
+}
+
+proc opstart::held_run {circuit folder stem options} {
+    write $stem.force.sp [list {*}$circuit {*}$options "vopstart_force inp 0 dc {vdd/2}" .control \
         op "wrnodev [file tail $stem].force.ic" "rusage time" .endc .end]
     set here [pwd]
     cd $folder
@@ -251,18 +275,7 @@ proc opstart::held {circuit folder stem} {
     if {[regexp -nocase -line {^\s*error.*$} $log line]} {
         error "held operating point: $line"
     }
-    measure::converged $log
-
-    set nodesets {}
-    foreach line [split [measure::read_file $stem.force.ic] \n] {
-        if {[regexp {^\.ic\s+(v\(\S+\))\s*=\s*(\S+)$} $line -> node value]} {
-            lappend nodesets ".nodeset $node = [measure::number $value "held $node"]"
-        }
-    }
-    if {[llength $nodesets] < 10} {
-        error "held operating point gave [llength $nodesets] nodes"
-    }
-    return $nodesets
+    return $log
 }
 
 # the control lines that load the seeded copy of a deck named name (in the run's folder)

@@ -61,14 +61,17 @@ Outside CI too, `make model-fit` fits the model at the four corners, `make longr
 
 ## CI time
 
-`.ci/run` prints each bench's ngspice analysis seconds (all corners, samples and fault reruns) against its budget in .ci/budgets, and its own wall and CPU time; timing never fails the run. The aim is 20 min of wall time on 8 cores and 100 CPU-min, and the specification's 30 min is the bar. Neither is met yet.
+`.ci/run` prints each bench's ngspice analysis seconds (all corners, samples and fault reruns) against its budget in .ci/budgets, and its own wall and CPU time; timing never fails the run. The aim is 20 min of wall time on 8 cores and 100 CPU-min, and the specification's 30 min is the bar. Neither is met: the table below shows why.
 
-| Run | Wall | CPU |
-|---|---|---|
-| sign-off of commit 7723329 on this machine, other work beside it | 73 min (both configurations, one after the other) | 238 min |
-| `.ci/run` on a clean clone of b68c951, 8 cores, with crossing and long runs niced beside it | 69 min 35 s | 233 min |
+| Run | Wall | CPU | Result |
+|---|---|---|---|
+| sign-off of commit 7723329 on this machine, other work beside it | 73 min (both configurations, one after the other) | 238 min | |
+| `.ci/run` on a clean clone of b68c951, 8 cores, crossing and long runs niced beside it | 69 min 35 s | 233 min | SIGNOFF FAIL (one mismatch sample) |
+| `.ci/run` on a clean clone of 815d47b, 8 cores, the long model runs niced beside its last 30 min | 45 min 45 s | 152 min | lna_core SIGNOFF PASS, cowrie_echo SIGNOFF OPEN (the two halved-tail fault entries) |
 
-Analysis seconds of the clean-clone run, largest first (the seconds are wall-clock, so they read high where other work shared the machine): hold_defeated fault 2,389 s (its 1 ms ramps ring at the 20 ns step), startup 1,880 s, testecho 1,584 s, mode 1,416 s, lna_core's startup 916 s, model 803 s, unclamped_edges fault 716 s, ramp 675 s, soa 635 s, overload 374 s, teststep 300 s. The split step (doc/notes/ci_time.md) cut the distortion runs and the power-up sequences, and the shared seed cut the operating points, but the same split on the 1 ms ramps failed at two corners and was dropped (doc/notes/startup_join.md), so the startup bench, its lna_core copy and the HOLD-defeated fault still carry the 1 ms ramp at 20 ns from end to end. That ramp, and the fault that repeats it, are the next cut.
+signoff runs a configuration's faults after its rows, and each fault's reruns one after the other. In the run of 815d47b the macro's 42 rows took 961 s of wall time on 7 cores and its faults 1,754 s, nearly all of it the HOLD-defeated fault: its eight startup runs (10 us and 1 ms ramps at four corners) follow each other, and each 1 ms ramp takes 310 to 450 s, because OUT rings through about 0.1 ms of the ramp at steps of 1 to 5 ns. That fault alone is about 29 min of wall time after 16 min of rows, so 30 min cannot be reached without dropping a corner of the fault, which the design keeps.
+
+Analysis seconds of the run of 815d47b, largest first: testecho 1,947 s, hold_defeated fault 1,667 s, startup 1,255 s, mode 752 s, ramp 425 s, model 342 s, unclamped_edges fault 330 s, soa 297 s, teststep 200 s, overload 144 s, thd 132 s, echo 122 s, lna_core's openloop 100 s and startup 80 s; 8,011 s in all, against 10,162 s in the landing run of e5e162c. The cuts since e5e162c: mode runs at 4 ns after PWR_OK in place of 2 ns, teststep, soa, overload and the model bench keep their fine step only in the windows that are read, the startup bench's ramps leave the step to the truncation error below VDD = 1.0 V and its late-IREF and IREF-open runs before the period that is read, and lna_core's startup bench runs its ramp alone. ngspice 45 stops some resumed runs with "timestep too small" at the first points after the resume (doc/notes/startup_join.md): the command benches then run again at one step, which the 1 ms ramp at ff_cold of the HOLD-defeated fault needed, and testecho, whose split failed in one to nineteen of its 48 runs wherever it paused, runs at one step from end to end again.
 
 ## Design
 
@@ -147,16 +150,18 @@ SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the p
 signoff/cowrie_echo.toml judges the macro with lna_core extracted. signoff/lna_core.toml judges the drawn core: DRC, LVS and extraction of its layout, and bias settling, open-loop distortion and OUT-to-INP coupling on the extracted core, which its benches place in the macro's schematic cells (startup) or load with fbnet (openloop).
 Every bench starts from one shared seed, `scripts/opstart.tcl`: the deck's own circuit is first solved with INP held at half the supply, which keeps the input pair in its range through gmin stepping, and every node of that solution becomes a nodeset of the deck, whose operating point then converges by Newton. ngspice's own homotopy folds at VMID's 7 MOhm half at ff_hot_wcs, which is why the seed exists.
 Each bench prints its operating point before any figure, and the run fails unless that point converged by Newton with no transient fallback, INP and OUT lie within 20 mV of VMID, WAKE and HOLD are low, RDY and REFOK high, the tail carries its ratio to IREF (50, from the core's sizes) within 10 %, and the output stage its ratio (35) within -15 % to +20 %, since mismatch samples read 31.5 to 41.2. The margin bench leaves the output stage to its own row output_iq.
-Where nothing is read yet (before PWR_OK in the power-up sequences, the settling periods of the distortion runs) a transient leaves its step to the truncation error, then is stopped and resumed with the fine step, in one ngspice run (doc/notes/ci_time.md).
+Where nothing is read yet (before PWR_OK in the power-up sequences, below VDD = 1.0 V on the startup bench's ramps, between the read windows of teststep, soa, overload and the model bench, the settling periods of the distortion runs) a transient leaves its step to the truncation error, then is stopped and resumed with the fine step, in one ngspice run (doc/notes/ci_time.md). A command bench whose resumed run ngspice stops with "timestep too small" runs it again at one step; testecho and the ramp bench keep one step (doc/notes/startup_join.md).
 The startup, margin and soa benches are Tcl commands that find each device by its nets in the netlist that signoff gives them, write their own decks and fail when a device is missing. The soa bench finds every device of the macro, the core's and the schematic cells' alike, and holds every pair of terminals and every node to the device ratings.
+
+The figures under Caught by come from the faults check of the clean-clone run of 815d47b.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| both nulling resistors shorted, in comp's schematic and in the layout | tests/faults/short_nulling_resistors.patch | phase_margin: 53.3 deg at ff_cold, and one more corner under 55 deg |
+| both nulling resistors shorted, in comp's schematic and in the layout | tests/faults/short_nulling_resistors.patch | phase_margin: 53.13 deg at ff_cold, and one more corner under 55 deg |
 | the first stage's via loop stops one column short | tests/faults/layout_slip.patch | lvs of signoff/lna_core.toml |
-| the first stage's tail with 25 fingers in place of 50, in ota_fc's schematic and in the layout | tests/faults/halved_tail.patch | output_iq: 14.9 IREF at ss_hot against at least 31.5 (halved_tail_iq). The entries on model_noise_floor and noise_5mhz are listed in signoff/pending, because the operating-point check now stops those benches on the patched copy |
+| the first stage's tail with 25 fingers in place of 50, in ota_fc's schematic and in the layout | tests/faults/halved_tail.patch | output_iq: 14.46 IREF at ss_cold against at least 31.5 (halved_tail_iq). The entries on model_noise_floor and noise_5mhz are listed in signoff/pending, because the operating-point check now stops those benches on the patched copy |
 | the four TEST_EN edge clamps removed from wake | tests/faults/unclamped_edges.patch | soa_terminal: 7.14 V at ff_cold against 3.8 |
-| HOLD never asserted, in bias's schematic and in the layout | tests/faults/hold_defeated.patch | ramp_ripple at 10 us and 1 ms: 328.9 mV at tt on the 1 ms ramp |
+| HOLD never asserted, in bias's schematic and in the layout | tests/faults/hold_defeated.patch | ramp_ripple at 10 us and 1 ms: 297.8 to 431.8 mV over the eight runs |
 
 | Bench | Figures | Run |
 |---|---|---|

@@ -11,6 +11,8 @@ crossings/run.sh runs ac, noise, loop, margin and soa at every crossing, the sta
 
 The figures below come from one pass of those commands on this tree (commit b68c951 for the design), except that the default startup run, its 1 ms ramps and the four teststep runs were made again after a bench fix (the dip decks, and the output stage's band of the operating-point check), with the same commands and `--at tramp=1m` for the 1 ms ramps. Every bench starts from the shared seed, and every crossing now has its operating point, ff_hot_wcs included.
 
+The crossings were not run again after the benches' steps changed (commit 815d47b: soa's fine-step windows, margin at 1 ns, the startup bench's ramps paused at VDD = 1.0 V and its late-IREF and IREF-open runs before the period that is read). At the four sign-off corners those changes moved soa_terminal by at most 2 mV (3.091 to 3.093 V at ss_cold), the least saturation margin by under 0.01 mV and the late-IREF offset by 0.01 mV, and no other figure of these benches at its printed digit; the figures below are from the runs before them.
+
 | Corner | Process | Supply (V) | Temperature (C) | Passives | IREF (uA) |
 |---|---|---|---|---|---|
 | ff_hot_low | ff | 3.0 | 85 | bcs | 22 |
