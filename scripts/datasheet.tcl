@@ -68,8 +68,8 @@ proc number {value} {
 }
 
 # min and max over the four corners (and seeds), typical at tt (mean of its seeds)
-proc figure_row {runs bench name source label unit} {
-    set values [collect $runs $bench $name]
+proc figure_row {runs bench name source label unit {required ""}} {
+    set values [collect $runs $bench $name $required]
     set all [concat {*}[dict values $values]]
     set typical [mean [dict get $values tt]]
     return [format "| %s | %s | %s | %s | %s | %s | %s |" $label \
@@ -165,8 +165,8 @@ proc expand {line} {
     set words [lrange $line 1 end]
     switch -- [lindex $line 0] {
         @figure {
-            lassign $words config bench name source label unit
-            return [list [figure_row $runs($config) $bench $name $source $label $unit]]
+            lassign $words config bench name source label unit required
+            return [list [figure_row $runs($config) $bench $name $source $label $unit $required]]
         }
         @corners {
             lassign $words config bench names

@@ -110,6 +110,9 @@ proc draw {script png {variables {}}} {
         lappend assignments "$name='$value'"
     }
 
+    # the style's labels are UTF-8, which gnuplot fails to convert under the C locale of an empty environment
+    set ::env(LC_ALL) C.UTF-8
+
     set path [file join $output $png]
     file delete $path
     set failed [catch {exec gnuplot -e [join $assignments "; "] [file join plots $script] 2>@1} message]

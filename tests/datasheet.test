@@ -62,6 +62,24 @@ test figure-row {least, typical and greatest in order} -body {
     figure_row $base ac f_high_mhz extracted {Upper -3 dB frequency} MHz
 } -result {| Upper -3 dB frequency | 35.78 | 48.49 | 62.79 | MHz | ac | extracted |}
 
+test figure-row-corners {a row that names its corners needs those alone} -body {
+    set base [run_tree {
+        noise/tt run.log "vn_5mhz_nv = 2.657"
+        noise/ss_hot run.log "vn_5mhz_nv = 3.274"
+        noise/ss_cold run.log "vn_5mhz_nv = 2.568"
+        noise/ff_cold run.log "error"
+    }]
+    figure_row $base noise vn_5mhz_nv extracted {Noise} nV/rtHz {tt ss_hot ss_cold}
+} -result {| Noise | 2.568 | 2.657 | 3.274 | nV/rtHz | noise | extracted |}
+
+test figure-row-missing-named {a named corner that printed nothing fails} -body {
+    set base [run_tree {
+        noise/tt run.log "vn_5mhz_nv = 2.657"
+        noise/ss_cold run.log "vn_5mhz_nv = 2.568"
+    }]
+    figure_row $base noise vn_5mhz_nv extracted {Noise} nV/rtHz {tt ss_hot}
+} -returnCodes error -match glob -result {*printed no vn_5mhz_nv at ss_hot*}
+
 test number-digits {four significant digits, small and large} -body {
     list [number 0.003] [number 15.0898] [number 613.14] [number -57.91] [number 0.0] [number 77003.2]
 } -result {0.003 15.09 613.1 -57.91 0 77003}

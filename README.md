@@ -57,7 +57,7 @@ make test   # tcltest cases of the scripts, then signoff run on every configurat
 `make layout` writes build/layout/lna_core.gds, and `make extract` writes build/extracted/lna_core.merged.spice, which both configurations simulate, and build/extracted/lna_core.fingers.spice, the same netlist with one device a finger (`-D form=fingers` selects it).
 `.ci/run` installs what is missing from Debian's packages and calls `make test`, then prints the analysis seconds of each bench and signoff/pending.
 `crossings/run.sh` runs the shortest benches at the crossing corners, outside CI.
-Outside CI too, `make model-fit` fits the model at the four corners, `make longrun` runs the long THD records, the echo train and the spot check on it and writes doc/longrun.md, and `make datasheet` (after `make test` and `make longrun` on the same tree) draws doc/plots and writes doc/datasheet.md from doc/datasheet.in.
+Outside CI too, `make model-fit` fits the model at the four corners, `make longrun` runs the long THD records, the echo train and the spot check on it and writes doc/longrun.md, and `make datasheet` (after `make test` and `make longrun` on the same tree) draws doc/plots and writes doc/datasheet.md from doc/datasheet.in. The committed doc/datasheet.md and doc/plots come from the clean-clone sign-off run of efd9b75 and the runs of `make datasheet` on b7d354f, drawn and written by the next commit's scripts/plots.tcl, scripts/datasheet.tcl and doc/datasheet.in, and doc/longrun.md from `make longrun` on 815d47b; between those commits only the seed's fallback for a held point that fails (never taken by the signed-off benches), the core counts, the datasheet target and documents changed.
 
 ## CI time
 
@@ -68,6 +68,9 @@ Outside CI too, `make model-fit` fits the model at the four corners, `make longr
 | sign-off of commit 7723329 on this machine, other work beside it | 73 min (both configurations, one after the other) | 238 min | |
 | `.ci/run` on a clean clone of b68c951, 8 cores, crossing and long runs niced beside it | 69 min 35 s | 233 min | SIGNOFF FAIL (one mismatch sample) |
 | `.ci/run` on a clean clone of 815d47b, 8 cores, the long model runs niced beside its last 30 min | 45 min 45 s | 152 min | lna_core SIGNOFF PASS, cowrie_echo SIGNOFF OPEN (the two halved-tail fault entries) |
+| `.ci/run` on a clean clone of efd9b75 (the macro's sign-off on every core), 8 cores, the datasheet's runs on 4 cores beside its first 10 min | 44 min 51 s | 164 min | the same |
+
+The run of efd9b75 read 9,890 analysis seconds against 8,011 for the same benches, because nine ngspice runs shared eight cores, with the datasheet's runs beside them for the first minutes; its rows took 1,128 s of wall time and its faults 1,531 s.
 
 signoff runs a configuration's faults after its rows, and each fault's reruns one after the other. In the run of 815d47b the macro's 42 rows took 961 s of wall time on 7 cores and its faults 1,754 s, nearly all of it the HOLD-defeated fault: its eight startup runs (10 us and 1 ms ramps at four corners) follow each other, and each 1 ms ramp takes 310 to 450 s, because OUT rings through about 0.1 ms of the ramp at steps of 1 to 5 ns. That fault alone is about 29 min of wall time after 16 min of rows, so 30 min cannot be reached without dropping a corner of the fault, which the design keeps.
 
