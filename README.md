@@ -69,6 +69,7 @@ Outside CI too, `make model-fit` fits the model at the four corners, `make longr
 | `.ci/run` on a clean clone of b68c951, 8 cores, crossing and long runs niced beside it | 69 min 35 s | 233 min | SIGNOFF FAIL (one mismatch sample) |
 | `.ci/run` on a clean clone of 815d47b, 8 cores, the long model runs niced beside its last 30 min | 45 min 45 s | 152 min | lna_core SIGNOFF PASS, cowrie_echo SIGNOFF OPEN (the two halved-tail fault entries) |
 | `.ci/run` on a clean clone of efd9b75 (the macro's sign-off on every core), 8 cores, the datasheet's runs on 4 cores beside its first 10 min | 44 min 51 s | 164 min | the same |
+| `.ci/run` on a clean clone of 908fa96, 8 cores, nothing beside it | 39 min 22 s | 158 min | the same (rows 986 s, faults 1,340 s, 8,556 analysis seconds) |
 
 The run of efd9b75 read 9,890 analysis seconds against 8,011 for the same benches, because nine ngspice runs shared eight cores, with the datasheet's runs beside them for the first minutes; its rows took 1,128 s of wall time and its faults 1,531 s.
 
